@@ -1,0 +1,66 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+CONFIGS  := $(sort $(wildcard signoff/*.toml))
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH    ?= func
+CORNER   ?= tt
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv seq test pytest signoff demo sim clean
+
+all: seq
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# SEQUENCER NETLISTS
+# ammof_seq.spice is the mapped netlist on the kit's transistor-level cells; the benches use
+# ammof_seq_cosim.spice, which runs the same netlist's Liberty functions in Icarus (see doc/failures.md).
+seq: build/seq/ammof_seq.spice build/seq/ammof_seq_cosim.spice
+build/seq/stdcell_typ.lib: $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p build/seq
+	cp $< $@
+build/seq/ammof_seq.json: rtl/ammof_seq.sv scripts/synth_seq.ys build/seq/stdcell_typ.lib
+	TMPDIR=/tmp yosys -q -l build/seq/synth.log scripts/synth_seq.ys
+build/seq/ammof_seq.spice: build/seq/ammof_seq.json scripts/seq_to_spice.py
+	python3 scripts/seq_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+build/seq/ammof_seq_flat.v: build/seq/ammof_seq.json scripts/seq_flat.ys
+	TMPDIR=/tmp yosys -q scripts/seq_flat.ys
+build/seq/ammof_seq.vvp: sim/ammof_seq_cosim.v build/seq/ammof_seq_flat.v
+	iverilog -o $@ $^
+build/seq/ammof_seq_cosim.spice: build/seq/ammof_seq.vvp scripts/seq_cosim_spice.py
+	python3 scripts/seq_cosim_spice.py $< $@
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv seq
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	    tail -n 60 build/$$(basename $$config .toml).signoff.log; \
+	    verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# ONE BENCH
+demo: venv seq
+	signoff sim signoff/ammof.toml func --corner tt
+
+sim: venv seq
+	signoff sim signoff/ammof.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

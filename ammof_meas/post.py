@@ -1,0 +1,125 @@
+"""Figures of the Ammof benches from the files their decks write: python3 -m ammof_meas.post BENCH."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import signals
+from .wrdata import MeasurementError, column, read
+
+Q_CODES = ("0707", "1", "3")
+
+
+def logged(folder, name):
+    """A 'name = number' line that the deck printed into run.log."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: missing")
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log.read_text(), re.MULTILINE)
+    if not values:
+        raise MeasurementError(f"{log}: no line {name} = ...")
+    try:
+        value = float(values[-1])
+    except ValueError:
+        raise MeasurementError(f"{log}: {name} = {values[-1]} is not a number") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"{log}: {name} is not finite")
+    return value
+
+
+def ready_time(time, ready, threshold):
+    above = np.nonzero(np.asarray(ready) > threshold)[0]
+    if not len(above):
+        raise MeasurementError("READY never rose")
+    return float(time[above[0]])
+
+
+def ac(folder):
+    figures = []
+    f0s = []
+    for code in Q_CODES:
+        data = read(Path(folder) / f"ac_q{code}.txt")
+        f0, quality = signals.bandpass_f0_q(column(data, "frequency"), column(data, "i(vibp)"))
+        f0s.append(f0)
+        figures.append(("f0_khz", f0 / 1e3))
+        figures.append((f"q_{code}", quality))
+    figures.append(("f0_spread_pct", 100 * (max(f0s) - min(f0s)) / np.mean(f0s)))
+    return figures
+
+
+def thd(folder):
+    data = read(Path(folder) / "thd.txt")
+    pilot = logged(folder, "pilot_hz")
+    start = logged(folder, "measure_from_s")
+    value = signals.thd_percent(column(data, "time"), column(data, "i(vibp)"), pilot, start, periods=10)
+    return [("thd_pct", value)]
+
+
+def ringdown(folder):
+    data = read(Path(folder) / "ring.txt")
+    pilot = logged(folder, "pilot_hz")
+    stop = logged(folder, "stop_s")
+    value = signals.ringdown_percent(column(data, "time"), column(data, "i(vibp)"), pilot, stop, 60e-6)
+    return [("residual_pct", value)]
+
+
+def wake(folder):
+    data = read(Path(folder) / "wake.txt")
+    time = column(data, "time")
+    pilot = logged(folder, "pilot_hz")
+    release = logged(folder, "release_s")
+    vddd = logged(folder, "vddd_v")
+    ready = ready_time(time, column(data, "v(ready)"), vddd / 2)
+    settle, _ = signals.settle_time(time, column(data, "i(vibp)"), pilot, release, time[-1])
+    early = (time >= release) & (time <= ready)
+    if not np.any(early):
+        raise MeasurementError("no samples between release and READY")
+    outputs = np.maximum(np.abs(column(data, "i(vibp)")[early]), np.abs(column(data, "i(vilp)")[early]))
+    return [("t_wake_us", settle * 1e6), ("t_ready_us", (ready - release) * 1e6),
+            ("iout_early_na", float(np.max(outputs)) * 1e9)]
+
+
+def func(folder):
+    data = read(Path(folder) / "func.txt")
+    time = column(data, "time")
+    pilot = logged(folder, "pilot_hz")
+    pilot_amplitude = logged(folder, "pilot_a")
+    photo_current = logged(folder, "ipd_a")
+    lp_offset = logged(folder, "lp_offset_a")
+    vddd = logged(folder, "vddd_v")
+    ready = ready_time(time, column(data, "v(ready)"), vddd / 2)
+
+    # settle two periods past READY, then whole periods to the end
+    start = ready + 2 / pilot
+    periods = int(np.floor((time[-1] - start) * pilot))
+    if periods < 4:
+        raise MeasurementError("fewer than four pilot periods after READY")
+    bp_gain = abs(signals.tone(time, column(data, "i(vibp)"), pilot, start, periods)) / pilot_amplitude
+    grid, lp = signals.uniform(time, column(data, "i(vilp)"), start, start + periods / pilot, 256 * pilot)
+    lp_gain = (float(np.mean(lp)) - lp_offset) / photo_current
+    error = signals.worst_relative_error([bp_gain, lp_gain], [0.2, 0.2])
+    return [("bp_gain", bp_gain), ("lp_gain", lp_gain), ("gain_err", error)]
+
+
+BENCHES = {"ac": ac, "thd": thd, "ringdown": ringdown, "wake": wake, "func": func}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m ammof_meas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,147 @@
+"""Figures from frequency responses and waveforms."""
+import numpy as np
+
+from .wrdata import MeasurementError
+
+
+def _check_scale(x, name):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size < 4:
+        raise MeasurementError(f"{name}: too few points")
+    if not np.all(np.isfinite(x)) or np.any(np.diff(x) <= 0):
+        raise MeasurementError(f"{name}: not strictly increasing")
+    return x
+
+
+def _crossing(x, y, level, start, step):
+    """Log-interpolated x where y crosses level, walking from index start by step."""
+    index = start
+    while 0 <= index + step < len(y):
+        a, b = y[index], y[index + step]
+        if (a - level) * (b - level) <= 0 and a != b:
+            fraction = (a - level) / (a - b)
+            return float(np.exp(np.log(x[index]) + fraction * (np.log(x[index + step]) - np.log(x[index]))))
+        index += step
+    raise MeasurementError("response never falls 3 dB on one side of the peak")
+
+
+def bandpass_f0_q(frequency, response):
+    """Peak frequency and Q (f0 over the -3 dB bandwidth) of a band-pass response."""
+    frequency = _check_scale(frequency, "frequency")
+    magnitude = np.abs(np.asarray(response))
+    if magnitude.shape != frequency.shape or not np.all(np.isfinite(magnitude)):
+        raise MeasurementError("response does not match the frequency scale")
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == len(magnitude) - 1:
+        raise MeasurementError("no peak inside the swept range")
+
+    # parabola through the peak in log-frequency and dB
+    logf = np.log(frequency[peak - 1:peak + 2])
+    decibel = 20 * np.log10(magnitude[peak - 1:peak + 2])
+    curvature, slope, _ = np.polyfit(logf, decibel, 2)
+    if curvature >= 0:
+        raise MeasurementError("peak is not a maximum")
+    f0 = float(np.exp(-slope / (2 * curvature)))
+    peak_db = float(np.polyval([curvature, slope, _], np.log(f0)))
+
+    level = 10 ** ((peak_db - 3.0103) / 20)
+    lower = _crossing(frequency, magnitude, level, peak, -1)
+    upper = _crossing(frequency, magnitude, level, peak, +1)
+    return f0, f0 / (upper - lower)
+
+
+def uniform(time, signal, start, stop, points_per_second):
+    """Resample a transient waveform on an even grid between start and stop."""
+    time = _check_scale(time, "time")
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
+        raise MeasurementError(f"window {start:g}..{stop:g} s is outside the run {time[0]:g}..{time[-1]:g} s")
+    count = int(round((stop - start) * points_per_second))
+    if count < 16:
+        raise MeasurementError("window too short")
+    grid = start + np.arange(count) / points_per_second
+    return grid, np.interp(grid, time, np.asarray(signal, dtype=float))
+
+
+def tone(time, signal, frequency, start, periods):
+    """Complex amplitude of one frequency over a whole number of periods from start."""
+    stop = start + periods / frequency
+    grid, values = uniform(time, signal, start, stop, 256 * frequency)
+    phase = 2 * np.pi * frequency * (grid - start)
+    return 2 * np.mean(values * np.exp(-1j * phase))
+
+
+def thd_percent(time, signal, frequency, start, periods, harmonics=5):
+    """Total harmonic distortion, harmonics 2..harmonics over the fundamental, in percent."""
+    if periods < 2:
+        raise MeasurementError("THD needs at least two periods")
+    fundamental = abs(tone(time, signal, frequency, start, periods))
+    if fundamental == 0:
+        raise MeasurementError("no fundamental")
+    power = sum(abs(tone(time, signal, k * frequency, start, k * periods)) ** 2 for k in range(2, harmonics + 1))
+    return 100 * np.sqrt(power) / fundamental
+
+
+def _detrended_amplitude(time, signal, frequency, start):
+    """Tone amplitude over one period from start, fitted together with an offset and a straight-line trend."""
+    grid, values = uniform(time, signal, start, start + 1 / frequency, 256 * frequency)
+    phase = 2 * np.pi * frequency * (grid - start)
+    basis = np.column_stack([np.ones_like(grid), phase, np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(coefficients[2], coefficients[3]))
+
+
+def envelope(time, signal, frequency, start, stop, steps_per_period=10):
+    """Tone amplitude in a one-period window that slides from start to stop: (window ends, amplitudes).
+
+    A straight-line trend in each window is removed first, so that a DC step (an output turning on) is not
+    read as tone.
+    """
+    period = 1 / frequency
+    count = int(np.floor((stop - start - period) / period * steps_per_period + 1e-9)) + 1
+    if stop - start < period - 1e-15:
+        raise MeasurementError("envelope window shorter than one period")
+    ends = start + period + (period / steps_per_period) * np.arange(count)
+    amplitudes = np.array([_detrended_amplitude(time, signal, frequency, end - period) for end in ends])
+    return ends, amplitudes
+
+
+def settle_time(time, signal, frequency, start, stop, tolerance=0.05, final_periods=3, steps_per_period=10):
+    """Time from start until the envelope stays within tolerance of its value over the last periods."""
+    ends, amplitudes = envelope(time, signal, frequency, start, stop, steps_per_period)
+    final_points = final_periods * steps_per_period
+    if len(amplitudes) <= final_points:
+        raise MeasurementError("run too short to know the settled envelope")
+    final = amplitudes[-final_points:]
+    settled = float(np.mean(final))
+    if settled <= 1e-6 * float(np.max(np.abs(signal))):
+        raise MeasurementError("no tone at the end of the run")
+    if (np.max(final) - np.min(final)) / settled > tolerance / 2:
+        raise MeasurementError("envelope still moving over the last periods of the run")
+    outside = np.nonzero(np.abs(amplitudes / settled - 1) > tolerance)[0]
+    if len(outside) and outside[-1] >= len(amplitudes) - final_points:
+        raise MeasurementError("envelope has not settled by the end of the run")
+    if not len(outside):
+        return ends[0] - start, settled
+    return ends[outside[-1] + 1] - start, settled
+
+
+def ringdown_percent(time, signal, frequency, stop_time, delay):
+    """Tone amplitude one period ending delay after stop_time, as a share of the last period before it."""
+    before = abs(tone(time, signal, frequency, stop_time - 1 / frequency, 1))
+    if before <= 1e-6 * float(np.max(np.abs(signal))):
+        raise MeasurementError("no tone before the stop")
+    after = abs(tone(time, signal, frequency, stop_time + delay - 1 / frequency, 1))
+    return 100 * after / before
+
+
+def worst_relative_error(measured, expected):
+    """Largest |measured/expected - 1| over pairs."""
+    if len(measured) != len(expected) or not len(measured):
+        raise MeasurementError("measured and expected lists differ")
+    errors = []
+    for value, target in zip(measured, expected):
+        if target == 0 or not np.isfinite(value):
+            raise MeasurementError("undefined relative error")
+        errors.append(abs(value / target - 1))
+    return max(errors)

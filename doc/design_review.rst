@@ -1,0 +1,139 @@
+Design review of the Ammof plan
+===============================
+
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand.
+They worked concrete cases by hand (headroom, range, stability, start-up, logic sequences and run time)
+and reported the faults they could show. Nothing was simulated in the review itself. The plan was fixed
+before the circuits were written, and each case below names the bench or row that now covers it.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - NMOS square-root cells in the common substrate see body effect, so the law becomes
+       sqrt(Iu) + (1 + eta) sqrt(Il) = const and K moves by up to 0.18. Q = 3 lands anywhere
+       between 1.6 and 30.
+     - serious
+     - The cells and their IA stack are sg13_hv_pmos, each with its body tied to its own source.
+     - mocca_k bench (K error per code); rows bp_q_0707, bp_q_1, bp_q_3
+   * - R2
+     - At slow (ss, 3.0 V, 0 C) an IA of 1.06 uA at W/L = 0.05 needs 2.65 to 2.87 V for two stacked
+       diodes, so the IA source starves and Q = 3 falls to about 2.
+     - serious
+     - IA is at most 0.424 uA. Q = 3 uses n = 1/3 in the output mirrors instead of a larger IA.
+       Cells at W/L about 0.15.
+     - mocca_k bench (IA source margin, own row at every corner); rows bp_q_3, thd_bp, ringdown
+   * - R3
+     - Mirror poles of the OTAs lag the two-integrator loop by 0.05 to 0.10 rad at f0, which pushes
+       Q = 3 to 3.5 to 4.3.
+     - serious
+     - An rppd in series with each C2 unit gives a lead that cancels the measured lag. R times C is
+       fixed per unit, so the lead tracks f0 across codes. Nothing is in series with C1.
+     - ota bench (lag of each output); rows bp_q_3, ringdown
+   * - R4
+     - With the front input and the IREF diode gated in power-down, the photocurrent and IREF have no
+       path and the pins head for breakdown.
+     - serious
+     - The front input and the IREF diode stay diode-connected in power-down, and only their copies
+       are gated. Benches feed the photodiode cathode and IREF from their own sources.
+     - pdown bench (pin voltages, own rows); rows idd_pd, out_off_pd
+   * - R5
+     - The front draws current out of node X, so the positive OTA copies would sink current and the
+       NMOS output mirrors would receive none.
+     - serious
+     - Both outputs are taken from the negative OTA copies, which push current into the NMOS output
+       diodes.
+     - rows func_tt, func, lp_gain_spread
+   * - R6
+     - Drawn C1 and C2 miss the capacitor corner and the node parasitics, so the model would miss f0
+       by up to 17 %.
+     - serious
+     - The model is to take the effective node capacitance per f0 code from an admittance bench at
+       the same corner. The model is not built yet.
+     - capbank bench; row model_f0 (pending)
+   * - R7
+     - NMOS cell mismatch and the MO-CCCA mirrors bring the LP gain spread to 3.4 % against 3.33 %.
+     - serious
+     - PMOS cells with W times L of at least 15 um2, IB = 0.6 uA, and a design target of 2.5 % for the
+       whole chain.
+     - row lp_gain_spread (30 fixed-seed samples)
+   * - R8
+     - At Q = 3 the node-1 offset is close to the LP signal, and a one-quadrant output mirror clips it.
+     - serious
+     - n = 1/3 cuts the cell currents seen at node 1 threefold, and ILP carries a fixed offset of
+       1 uA at the pin, gated with the outputs.
+     - lpgain bench (LP offset per sample)
+   * - M1
+     - Releasing the integrator reset applies the DC as a step, and at Q = 1 and 70 kHz the ringing
+       needs 22 us to fall to 5 %.
+     - minor
+     - The settle phase is 24 clocks, so READY rises about 36 us after PD falls.
+     - row wake
+   * - M2
+     - At 1 uA the front input pole cannot stay above 5 f0 on the 200 kHz code.
+     - minor
+     - The rule holds at 10 uA on the 100 kHz code. The datasheet is to give the pilot gain at 1 uA
+       for each code.
+     - datasheet sweep (not run yet)
+   * - M3
+     - Bit-by-bit synchronisation can show a wrong Q code for one clock.
+     - minor
+     - Codes are loaded only from two equal synchronised samples, and only while the integrators are
+       held in reset. Codes 11 repeat codes 10.
+     - seq_tb (pending)
+   * - M4
+     - The cells run in moderate inversion, so K is about 5 % high at K = 1.
+     - minor
+     - IA unit counts are set from a transistor-level K sweep at tt.
+     - mocca_k bench
+   * - M5
+     - Plain long-channel mirrors on nodes 1 and 2 lower Q = 3 by 5 to 10 %.
+     - minor
+     - Every output onto nodes 1 and 2 is cascoded.
+     - ota bench (Rout); row bp_q_3
+   * - M6
+     - The stretch current of 15 uA was not met by the first current table.
+     - minor
+     - The n = 1/3 change brings the table to about 16, 17 and 15 uA. The stretch row stays a goal.
+     - stretch row idd_active_stretch
+   * - M7
+     - Lag in the MO-CCCA damping path moves f0 with K by up to 7 %.
+     - minor
+     - The MO-CCCA input pole is kept above 20 f0.
+     - stretch row f0_across_q
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A live change of the Q code changes the LP gain K while READY stays high, so the average-power
+       loop chases a new setpoint and can drive the laser to its limit.
+     - serious
+     - The Q code is sampled with the f0 code while the integrators are held in reset after PD falls,
+       and held while awake. A new code takes effect only through a power-down cycle, with READY low
+       across it. The datasheet gives the LP gain of each Q code.
+     - rtl/ammof_seq.sv; seq_tb code-change cases (pending)
+   * - S2
+     - Trimming f0 down with IREF also lowers IB and IA, so the MO-CCCA clips below 20 uA.
+     - serious
+     - Not fixed yet. The datasheet limits the IREF trim to 0.8 uA and above until IB and IA are taken
+       from a reference of their own, and a run at 20 uA with pilot at the lowest trim is still to be made.
+     - pending item ammof:iref_trim_range

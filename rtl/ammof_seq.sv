@@ -1,0 +1,124 @@
+// Wake-up sequencer of the Ammof filter, on the logic supply.
+module ammof_seq (
+    input  logic       clk,       // 1 MHz
+    input  logic       pd,        // power-down, asynchronous, active high
+    input  logic [1:0] f0,        // 00 50 kHz, 01 100 kHz, 1x 200 kHz
+    input  logic [1:0] q,         // 00 0.707, 01 1, 1x 3
+    output logic       bias_en,
+    output logic       rst_int,
+    output logic       out_en,
+    output logic       ready,
+    output logic       cap_b1,    // second C1/C2 unit
+    output logic       cap_b2,    // third and fourth units
+    output logic       ia_hi,     // IA 0.424 uA
+    output logic       n_third    // output mirrors 1/3
+);
+
+    localparam int BIAS_CLOCKS   = 8;
+    localparam int SETTLE_CLOCKS = 24;
+
+    typedef enum logic [1:0] {
+        OFF,
+        BIAS,
+        SETTLE,
+        RUN
+    } state_t;
+
+    // SYNCHRONISERS
+    logic [1:0] pd_sync;
+    logic [1:0] f0_meta, f0_sync, f0_last;
+    logic [1:0] q_meta, q_sync, q_last;
+
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            pd_sync <= 2'b11;
+            f0_meta <= 2'b00;
+            f0_sync <= 2'b00;
+            f0_last <= 2'b00;
+            q_meta  <= 2'b00;
+            q_sync  <= 2'b00;
+            q_last  <= 2'b00;
+        end else begin
+            pd_sync <= {pd_sync[0], 1'b0};
+            f0_meta <= f0;
+            f0_sync <= f0_meta;
+            f0_last <= f0_sync;
+            q_meta  <= q;
+            q_sync  <= q_meta;
+            q_last  <= q_sync;
+        end
+    end
+
+    // PHASE COUNTER
+    state_t     state;
+    logic [4:0] count;
+
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            state <= OFF;
+            count <= '0;
+        end else begin
+            case (state)
+                OFF: begin
+                    if (!pd_sync[1]) begin
+                        state <= BIAS;
+                        count <= '0;
+                    end
+                end
+                BIAS: begin
+                    if (count == 5'(BIAS_CLOCKS - 1)) begin
+                        state <= SETTLE;
+                        count <= '0;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+                SETTLE: begin
+                    if (count == 5'(SETTLE_CLOCKS - 1)) begin
+                        state <= RUN;
+                        count <= '0;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+                default: state <= RUN;
+            endcase
+        end
+    end
+
+    // CODE REGISTERS
+    // Codes follow two equal synchronised samples only while the integrators are held in reset, and are
+    // frozen from SETTLE on, so the gain never steps while READY is high. A new code needs a power-down cycle.
+    logic [1:0] f0_code, q_code;
+
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            f0_code <= 2'b00;
+            q_code  <= 2'b00;
+        end else if (state == BIAS) begin
+            if (f0_sync == f0_last) f0_code <= f0_sync;
+            if (q_sync == q_last)   q_code  <= q_sync;
+        end
+    end
+
+    // OUTPUTS
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            bias_en <= 1'b0;
+            rst_int <= 1'b1;
+            out_en  <= 1'b0;
+            ready   <= 1'b0;
+        end else begin
+            bias_en <= (state != OFF) || !pd_sync[1];
+            rst_int <= (state == OFF) || (state == BIAS);
+            out_en  <= (state == RUN);
+            ready   <= (state == RUN);
+        end
+    end
+
+    assign cap_b1  = ~f0_code[1];
+    assign cap_b2  = ~f0_code[1] & ~f0_code[0];
+    assign ia_hi   = q_code[1] | q_code[0];
+    assign n_third = q_code[1];
+
+endmodule

@@ -1,0 +1,122 @@
+.subckt ammof_bias VDDA VSS IREF EN ENB VBN VBNC VBP VBPC VCM
+
+* IREF DIODE
+* Always diode-connected, so the IREF pin keeps a path in power-down.
+XMREF0 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; VBN unit, ten carry the 1 uA
+XMREF1 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMREF2 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMREF3 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMREF4 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMREF5 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMREF6 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMREF7 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMREF8 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMREF9 IREF VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XRVBN IREF VBN VSS rppd w=0.5u l=10u b=0  ; gate-only line, so no DC drop
+CVBN VBN VSS 20f
+
+* VBP REFERENCE
+XMPS0 nps0 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; unit sink
+XMPW0 VBP EN nps0 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate doubling as cascode, L=1u for low leakage
+XMPS1 nps1 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPW1 VBP EN nps1 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPD0 VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; VBP unit diode, two units match the sinks
+XMPD1 VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPOFF VBP EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up, L=1u for low leakage
+
+* VBPC REFERENCE
+XMCS0 ncs0 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; unit sink
+XMCW0 VBPC EN ncs0 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate doubling as cascode
+XMCS1 ncs1 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCW1 VBPC EN ncs1 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCS2 ncs2 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCW2 VBPC EN ncs2 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCD VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.8u l=10u as=0.384p ad=0.384p ps=2.56u pd=2.56u  ; 0.8u at 0.3 uA gives the PMOS unit about 0.3 V of Vsd
+XMCOFF VBPC EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
+
+* VBNC REFERENCE
+XMNS0 nns0 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; unit source
+XMNC0 VBNC VBPC nns0 VDDA sg13_hv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; cascode, same as the copies
+XMNS1 nns1 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMNC1 VBNC VBPC nns1 VDDA sg13_hv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMNS2 nns2 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMNC2 VBNC VBPC nns2 VDDA sg13_hv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMND VBNC VBNC VSS VSS sg13_hv_nmos w=0.6u l=10u as=0.288p ad=0.288p ps=2.16u pd=2.16u  ; 0.6u at 0.3 uA gives the NMOS unit about 0.26 V of Vds
+XMNOFF VBNC ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-down
+
+* VCM REFERENCE
+* Two PMOS over two NMOS diodes: the supply and the thresholds pull the midpoint in opposite directions,
+* which holds it within 1.48 to 1.71 V from slow to fast.
+XMVT nv1 ENB VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; gate
+XMV1 nv2 nv2 nv1 nv1 sg13_hv_pmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u  ; own well, W/L ratio to the NMOS sets VCM, long L halves the string current
+XMV2 vref vref nv2 nv2 sg13_hv_pmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u  ; own well
+XMV3 vref vref nv3 VSS sg13_hv_nmos w=0.5u l=10u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMV4 nv3 nv3 nv4 VSS sg13_hv_nmos w=0.5u l=10u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMVB nv4 EN VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; gate
+XMVROFF vref ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-down
+CVREF vref VSS 5f
+
+* VCM ERROR AMPLIFIER
+XMVS0 nvt0 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; tail, one and a half units
+XMVS1 nvt1 VBN VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMVW0 nvt EN nvt0 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate
+XMVW1 nvt EN nvt1 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMVI1 nvo VCM nvt VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; input pair, 4 um2 keeps the offset to a few mV
+XMVI2 nvg vref nvt VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMVL1 nvo nvo VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=25.44u pd=25.44u  ; same size as the pull-up at a similar idle current, so nvo sits near the idle gate voltage
+XMVL2 nvg nvo VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=25.44u pd=25.44u
+XMVLOFF nvo EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
+XMVGOFF nvg EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
+* The gate node is loaded by a PMOS string of about 5 MOhm to nvo. It holds the first-stage gain near 10, so
+* the pole here stays above the loop bandwidth, yet lets the gate swing about 0.3 V, which gives some 15 uA of pull-up on wake.
+XMVR0 nvg VSS nvr1 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; triode, gate at VSS
+XMVR1 nvr1 VSS nvr2 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMVR2 nvr2 VSS nvr3 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMVR3 nvr3 VSS nvr4 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMVR4 nvr4 VSS nvr5 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMVR5 nvr5 VSS nvr6 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMVR6 nvr6 VSS nvr7 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMVR7 nvr7 VSS nvr8 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMVR8 nvr8 VSS nvr9 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMVR9 nvr9 VSS nvo VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+CVT nvt VSS 5f
+CVO nvo VSS 5f
+CVG nvg VSS 5f
+
+* VCM OUTPUT STAGE
+XMVP VCM nvg VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=25.44u pd=25.44u  ; pull-up, 0.1 uA idle
+XMVNS nvn VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; idle sink, one unit
+XMVNW VCM EN nvn VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate
+XMVOFF VCM ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-down
+CVN nvn VSS 2f
+XCVCM VCM VSS cap_cmim w=36.5u l=36.5u  ; 2 pF, keeps the loop damped when RST is low and only gates load VCM
+
+* VBP SLEW BOOST
+* The reference branches alone would take about 10 us to slew VBP from VDDA into its load, so a 2 uA kick
+* pulls it down until the sensor carries the trip current, a little before the final value.
+XMBPSEN dbp VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; sensor, one unit
+XMBPREF sbp VBN VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; trip current, about a third of a unit
+XMBPENS dbp EN sbp VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate
+XMBPOFF dbp EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
+XMBPKICK kbp dbp VBP VDDA sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u  ; small gate so the detector turns it off quickly
+XMBPLIM kbp VBN VSS VSS sg13_hv_nmos w=20u l=10u ng=2 as=9.6p ad=9.6p ps=41.9u pd=41.9u  ; limits the kick to about 2 uA
+CBPD dbp VSS 2f
+
+* VBPC SLEW BOOST
+XMBCSEN dbc VBPC VDDA VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; sensor, narrow so it trips near the final value
+XMBCREF sbc VBN VSS VSS sg13_hv_nmos w=0.6u l=10u as=0.288p ad=0.288p ps=2.16u pd=2.16u  ; trip current, half the sensor's final current
+XMBCENS dbc EN sbc VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate
+XMBCOFF dbc EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
+XMBCKICK kbc dbc VBPC VDDA sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u  ; small gate
+XMBCLIM kbc VBN VSS VSS sg13_hv_nmos w=20u l=10u ng=2 as=9.6p ad=9.6p ps=41.9u pd=41.9u  ; about 2 uA
+CBCD dbc VSS 2f
+
+* VBNC SLEW BOOST
+XMBNSEN dbn VBNC VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; sensor, narrow so it trips just below the final value
+XMBNREF dbn VBP VDDA VDDA sg13_hv_pmos w=0.6u l=10u as=0.288p ad=0.288p ps=2.16u pd=2.16u  ; trip current, half the sensor's final current
+XMBNOFF dbn ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-down
+XMBNKICK kbn dbn VBNC VSS sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u  ; small gate
+XMBNLIM kbn VBP VDDA VDDA sg13_hv_pmos w=20u l=10u ng=2 as=9.6p ad=9.6p ps=41.9u pd=41.9u  ; about 2 uA once VBP is up
+CBND dbn VSS 2f
+
+.ends ammof_bias

@@ -1,0 +1,88 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from ammof_meas import post, wrdata
+from ammof_meas.wrdata import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_ac(path, f0, quality, gain=0.2):
+    frequency = np.logspace(4, 6, 301)
+    w0 = 2 * np.pi * f0
+    _, response = signal.freqresp(signal.lti([gain * w0 / quality, 0], [1, w0 / quality, w0 ** 2]),
+                                  2 * np.pi * frequency)
+    rows = [" frequency i(vibp) i(vibp)"]
+    rows += [f" {f:.9e} {r.real:.9e} {r.imag:.9e}" for f, r in zip(frequency, response)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_ac_figures(tmp_path):
+    for code, f0, quality in [("0707", 99e3, 0.72), ("1", 101e3, 1.05), ("3", 100e3, 2.9)]:
+        write_ac(tmp_path / f"ac_q{code}.txt", f0, quality)
+    figures = post.ac(tmp_path)
+    f0s = [value for name, value in figures if name == "f0_khz"]
+    assert f0s == pytest.approx([99, 101, 100], rel=0.005)
+    named = dict(figures)
+    assert named["q_0707"] == pytest.approx(0.72, rel=0.01)
+    assert named["q_3"] == pytest.approx(2.9, rel=0.01)
+    assert named["f0_spread_pct"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_ac_missing_code_fails(tmp_path):
+    write_ac(tmp_path / "ac_q0707.txt", 100e3, 0.7)
+    with pytest.raises(MeasurementError):
+        post.ac(tmp_path)
+
+
+@pytest.mark.parametrize("case", ["garbled_ac.txt", "short_row_ac.txt"])
+def test_garbled_file_fails(case):
+    with pytest.raises(MeasurementError):
+        wrdata.read(CASES / case)
+
+
+def test_complex_columns_are_read(tmp_path):
+    write_ac(tmp_path / "a.txt", 100e3, 1.0)
+    data = wrdata.read(tmp_path / "a.txt")
+    assert np.iscomplexobj(data["i(vibp)"])
+
+
+@pytest.mark.parametrize("case", ["run_log_no_pilot.log", "run_log_bad_pilot.log"])
+def test_missing_or_bad_logged_figure_fails(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "run.log")
+    with pytest.raises(MeasurementError):
+        post.logged(tmp_path, "pilot_hz")
+
+
+def test_logged_figure_is_read(tmp_path):
+    shutil.copy(CASES / "run_log_no_pilot.log", tmp_path / "run.log")
+    assert post.logged(tmp_path, "stop_s") == pytest.approx(1.5e-4)
+
+
+def test_func_gains(tmp_path):
+    pilot, ready_at = 100e3, 40e-6
+    time = np.linspace(0, 120e-6, 24001)
+    ready = np.where(time > ready_at, 1.2, 0.0)
+    bp = np.where(time > ready_at, 2e-6 + 0.22 * 1e-6 * np.sin(2 * np.pi * pilot * time), 0.0)
+    lp = np.where(time > ready_at, 1e-6 + 0.19 * 10e-6, 0.0)
+    rows = [" time i(vibp) i(vilp) v(ready)"]
+    rows += [f" {t:.9e} {b:.9e} {l:.9e} {r:.9e}" for t, b, l, r in zip(time, bp, lp, ready)]
+    (tmp_path / "func.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("pilot_hz = 1e5\npilot_a = 1e-6\nipd_a = 1e-5\nlp_offset_a = 1e-6\nvddd_v = 1.2\n")
+    named = dict(post.func(tmp_path))
+    assert named["bp_gain"] == pytest.approx(0.22, rel=0.01)
+    assert named["lp_gain"] == pytest.approx(0.19, rel=0.01)
+    assert named["gain_err"] == pytest.approx(0.1, rel=0.02)
+
+
+def test_func_without_ready_fails(tmp_path):
+    time = np.linspace(0, 120e-6, 1001)
+    rows = [" time i(vibp) i(vilp) v(ready)"] + [f" {t:.9e} 0 0 0" for t in time]
+    (tmp_path / "func.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("pilot_hz = 1e5\npilot_a = 1e-6\nipd_a = 1e-5\nlp_offset_a = 1e-6\nvddd_v = 1.2\n")
+    with pytest.raises(MeasurementError):
+        post.func(tmp_path)

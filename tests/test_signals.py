@@ -1,0 +1,131 @@
+import numpy as np
+import pytest
+from scipy import signal
+
+from ammof_meas import signals
+from ammof_meas.wrdata import MeasurementError
+
+
+def bandpass(f0, quality, frequency):
+    w0 = 2 * np.pi * f0
+    system = signal.lti([w0 / quality, 0], [1, w0 / quality, w0 ** 2])
+    _, response = signal.freqresp(system, 2 * np.pi * frequency)
+    return response
+
+
+FREQUENCY = np.logspace(4, 6, 401)
+
+
+# F0 AND Q
+@pytest.mark.parametrize("f0, quality", [(100e3, 0.707), (100e3, 1.0), (100e3, 3.0), (50e3, 3.0), (140e3, 1.0)])
+def test_known_biquad(f0, quality):
+    found_f0, found_q = signals.bandpass_f0_q(FREQUENCY, bandpass(f0, quality, FREQUENCY))
+    assert found_f0 == pytest.approx(f0, rel=0.005)
+    assert found_q == pytest.approx(quality, rel=0.01)
+
+
+def test_gain_and_sign_do_not_move_f0_or_q():
+    response = -7.5 * bandpass(80e3, 3.0, FREQUENCY)
+    found_f0, found_q = signals.bandpass_f0_q(FREQUENCY, response)
+    assert found_f0 == pytest.approx(80e3, rel=0.005)
+    assert found_q == pytest.approx(3.0, rel=0.01)
+
+
+def test_lowpass_has_no_peak():
+    w0 = 2 * np.pi * 100e3
+    _, response = signal.freqresp(signal.lti([w0 ** 2], [1, w0 / 0.5, w0 ** 2]), 2 * np.pi * FREQUENCY)
+    with pytest.raises(MeasurementError):
+        signals.bandpass_f0_q(FREQUENCY, response)
+
+
+def test_peak_at_edge_of_sweep_fails():
+    narrow = np.logspace(4, 4.8, 100)
+    with pytest.raises(MeasurementError):
+        signals.bandpass_f0_q(narrow, bandpass(100e3, 3.0, narrow))
+
+
+def test_reversed_frequency_fails():
+    with pytest.raises(MeasurementError):
+        signals.bandpass_f0_q(FREQUENCY[::-1], bandpass(100e3, 3.0, FREQUENCY)[::-1])
+
+
+# THD
+def sine_with(harmonics, frequency=100e3, periods=30, points=40000, offset=2e-6):
+    time = np.sort(np.random.default_rng(7).uniform(0, periods / frequency, points))
+    time[0], time[-1] = 0, periods / frequency
+    wave = offset + 40e-9 * np.sin(2 * np.pi * frequency * time)
+    for order, share in harmonics.items():
+        wave += share * 40e-9 * np.sin(2 * np.pi * order * frequency * time + 0.3 * order)
+    return time, wave
+
+
+def test_thd_of_one_harmonic():
+    time, wave = sine_with({3: 0.01})
+    assert signals.thd_percent(time, wave, 100e3, 50e-6, 10) == pytest.approx(1.0, rel=0.02)
+
+
+@pytest.mark.parametrize("harmonics", [{2: 0.004, 3: 0.003}, {2: 0.003, 3: 0.004}])
+def test_thd_adds_harmonics_in_either_order(harmonics):
+    time, wave = sine_with(harmonics)
+    assert signals.thd_percent(time, wave, 100e3, 50e-6, 10) == pytest.approx(0.5, rel=0.02)
+
+
+def test_thd_window_outside_run_fails():
+    time, wave = sine_with({3: 0.01})
+    with pytest.raises(MeasurementError):
+        signals.thd_percent(time, wave, 100e3, 250e-6, 10)
+
+
+# WAKE ENVELOPE
+def rising_tone(tau, rising=True, sign=1.0, frequency=100e3, stop=200e-6):
+    time = np.linspace(0, stop, 80001)
+    envelope = 1 - np.exp(-time / tau) if rising else 1 + np.exp(-time / tau)
+    return time, sign * (1e-6 + 40e-9 * envelope * np.sin(2 * np.pi * frequency * time))
+
+
+@pytest.mark.parametrize("rising, sign", [(True, 1.0), (False, 1.0), (True, -1.0)])
+def test_settle_time_of_known_envelope(rising, sign):
+    time, wave = rising_tone(8e-6, rising, sign)
+    settle, _ = signals.settle_time(time, wave, 100e3, 0.0, time[-1])
+    # 5 % of the final envelope is reached at 3 tau, known to one period
+    assert settle == pytest.approx(3 * 8e-6, abs=11e-6)
+    assert abs(settle - 3 * 8e-6) < 11e-6
+
+
+def test_settle_time_scales_with_tau():
+    short, _ = signals.settle_time(*rising_tone(4e-6), 100e3, 0.0, 200e-6)
+    long, _ = signals.settle_time(*rising_tone(12e-6), 100e3, 0.0, 200e-6)
+    assert long > short + 15e-6
+
+
+def test_unsettled_run_fails():
+    time, wave = rising_tone(100e-6)
+    with pytest.raises(MeasurementError):
+        signals.settle_time(time, wave, 100e3, 0.0, time[-1])
+
+
+# RING-DOWN
+def test_ringdown_of_known_decay():
+    frequency, tau, stop = 100e3, 10e-6, 100e-6
+    time = np.linspace(0, 200e-6, 100001)
+    wave = 2e-6 + 40e-9 * np.sin(2 * np.pi * frequency * time) * np.where(time < stop, 1, np.exp(-(time - stop) / tau))
+    residual = signals.ringdown_percent(time, wave, frequency, stop, 20e-6)
+    expected = 100 * np.exp(-(20e-6 - 0.5 / frequency) / tau)
+    assert residual == pytest.approx(expected, rel=0.1)
+
+
+def test_ringdown_without_tone_fails():
+    time = np.linspace(0, 200e-6, 1001)
+    with pytest.raises(MeasurementError):
+        signals.ringdown_percent(time, np.full_like(time, 2e-6), 100e3, 100e-6, 20e-6)
+
+
+# WORST ERROR
+@pytest.mark.parametrize("measured", [[0.19, 0.25], [0.25, 0.19]])
+def test_worst_error_in_either_order(measured):
+    assert signals.worst_relative_error(measured, [0.2, 0.2]) == pytest.approx(0.25)
+
+
+def test_worst_error_rejects_mismatched_lists():
+    with pytest.raises(MeasurementError):
+        signals.worst_relative_error([0.2], [0.2, 0.2])
