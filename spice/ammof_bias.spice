@@ -16,12 +16,20 @@ XRVBN IREF VBN VSS rppd w=0.5u l=10u b=0  ; gate-only line, so no DC drop
 CVBN VBN VSS 20f
 
 * VBP REFERENCE
+* The reference branches carry twice the current that their DC value needs. The diodes' gm then
+* settles the heavily loaded lines to 2 mV within the wake-up budget.
 XMPS0 nps0 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; unit sink
 XMPW0 VBP EN nps0 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate doubling as cascode, L=1u for low leakage
 XMPS1 nps1 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMPW1 VBP EN nps1 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMPD0 VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; VBP unit diode, two units match the sinks
+XMPS2 nps2 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPW2 VBP EN nps2 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPS3 nps3 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPW3 VBP EN nps3 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPD0 VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; VBP unit diode, four units match the sinks
 XMPD1 VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPD2 VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPD3 VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMPOFF VBP EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up, L=1u for low leakage
 
 * VBPC REFERENCE
@@ -31,7 +39,14 @@ XMCS1 ncs1 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.9
 XMCW1 VBPC EN ncs1 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMCS2 ncs2 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMCW2 VBPC EN ncs2 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMCD VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.8u l=10u as=0.384p ad=0.384p ps=2.56u pd=2.56u  ; 0.8u at 0.3 uA gives the PMOS unit about 0.3 V of Vsd
+XMCS3 ncs3 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCW3 VBPC EN ncs3 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCS4 ncs4 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCW4 VBPC EN ncs4 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCS5 ncs5 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCW5 VBPC EN ncs5 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMCD0 VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.8u l=10u as=0.384p ad=0.384p ps=2.56u pd=2.56u  ; 0.8u at 0.3 uA each gives the PMOS unit about 0.3 V of Vsd
+XMCD1 VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.8u l=10u as=0.384p ad=0.384p ps=2.56u pd=2.56u
 XMCOFF VBPC EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
 
 * VBNC REFERENCE
@@ -41,7 +56,14 @@ XMNS1 nns1 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2
 XMNC1 VBNC VBPC nns1 VDDA sg13_hv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMNS2 nns2 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMNC2 VBNC VBPC nns2 VDDA sg13_hv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMND VBNC VBNC VSS VSS sg13_hv_nmos w=0.6u l=10u as=0.288p ad=0.288p ps=2.16u pd=2.16u  ; 0.6u at 0.3 uA gives the NMOS unit about 0.26 V of Vds
+XMNS3 nns3 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMNC3 VBNC VBPC nns3 VDDA sg13_hv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMNS4 nns4 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMNC4 VBNC VBPC nns4 VDDA sg13_hv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMNS5 nns5 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMNC5 VBNC VBPC nns5 VDDA sg13_hv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMND0 VBNC VBNC VSS VSS sg13_hv_nmos w=0.6u l=10u as=0.288p ad=0.288p ps=2.16u pd=2.16u  ; 0.6u at 0.3 uA each gives the NMOS unit about 0.26 V of Vds
+XMND1 VBNC VBNC VSS VSS sg13_hv_nmos w=0.6u l=10u as=0.288p ad=0.288p ps=2.16u pd=2.16u
 XMNOFF VBNC ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-down
 
 * VCM REFERENCE
@@ -63,8 +85,8 @@ XMVW0 nvt EN nvt0 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMVW1 nvt EN nvt1 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMVI1 nvo VCM nvt VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; input pair, 4 um2 keeps the offset to a few mV
 XMVI2 nvg vref nvt VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMVL1 nvo nvo VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=25.44u pd=25.44u  ; same size as the pull-up at a similar idle current, so nvo sits near the idle gate voltage
-XMVL2 nvg nvo VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=25.44u pd=25.44u
+XMVL1 nvo nvo VDDA VDDA sg13_hv_pmos w=5u l=0.5u as=0.9p ad=0.9p ps=6.36u pd=6.36u  ; a quarter of the pull-up, so the pull-up idles near four times the 75 nA branch current
+XMVL2 nvg nvo VDDA VDDA sg13_hv_pmos w=5u l=0.5u as=0.9p ad=0.9p ps=6.36u pd=6.36u
 XMVLOFF nvo EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
 XMVGOFF nvg EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
 * The gate node is loaded by a PMOS string of about 5 MOhm to nvo. It holds the first-stage gain near 10, so
@@ -84,12 +106,14 @@ CVO nvo VSS 5f
 CVG nvg VSS 5f
 
 * VCM OUTPUT STAGE
-XMVP VCM nvg VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=25.44u pd=25.44u  ; pull-up, 0.1 uA idle
-XMVNS nvn VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; idle sink, one unit
+XMVP VCM nvg VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=25.44u pd=25.44u  ; pull-up, 0.3 uA idle
+XMVNS0 nvn VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; idle sink, three units for pull-up gm
 XMVNW VCM EN nvn VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate
 XMVOFF VCM ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-down
+XMVNS1 nvn VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMVNS2 nvn VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 CVN nvn VSS 2f
-XCVCM VCM VSS cap_cmim w=36.5u l=36.5u  ; 2 pF, keeps the loop damped when RST is low and only gates load VCM
+XCVCM VCM VSS cap_cmim w=73u l=73u  ; 8 pF, holds the kick of the bank's reset switches under 3 mV and damps the loop when only gates load VCM
 
 * VBP SLEW BOOST
 * The reference branches alone would take about 10 us to slew VBP from VDDA into its load, so a 2 uA kick

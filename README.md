@@ -1,0 +1,64 @@
+# Ammof
+
+Ammof is a hard macro on IHP SG13G2 for a 3.3 V optical-transceiver controller. It takes one
+monitor-photodiode current and gives, at the same time, a low-pass current for the average-power loop and a
+band-pass current that picks out the bias pilot tone for the modulation loop. The filter is a current-mode
+OTA-C biquad whose Q is set by a multi-output current-controlled current amplifier (MO-CCCA) built from
+square-law square-root cells, after Li, Wang, Zhu and Hu, "Universal Current-Mode Filters Based on OTA and
+MO-CCCA" (IETE Journal of Research, 2017), sections 2 and 3. It draws about 13 to 14 uA from VDDA and wakes
+from power-down on a fixed schedule set by a small sequencer on the 1.2 V logic supply.
+
+```
+ IPD --> [front 50:1] --> X --> [MO-CCCA, K] --> N1 (C1) --> [OTA1, Gm1] --+--> N2 (C2 + R) --> [OTA2, Gm2]
+                          ^                     ^                         |                      |
+                          +------ -Gm1 v1 ------|-------------------------+                      |
+                                                +------------------ -Gm2 v2 -------------------+
+                   -Gm1 v1 --> [band-pass mirror x10, +2 uA] --> IBP
+                   -Gm2 v2 --> [low-pass mirror x10, +1 uA]  --> ILP
+ IREF --> [bias, VCM, power-down gating] --> every block
+ CLK, PD, F0[1:0], Q[1:0] --> [sequencer] --> [level shifters] --> bias, integrator reset, outputs, codes; READY
+```
+
+The filter runs at 1/50 of the photodiode current and follows omega0 = sqrt(Gm1 Gm2 / C1 C2) and
+Q = (1/K) sqrt(C1 Gm2 / C2 Gm1). With C1 = C2/2 and Gm1 = Gm2, Q = 0.707/K, so the Q code only changes K.
+The f0 code switches capacitor units. doc/datasheet.md describes the pins, codes and sequence.
+
+## Results
+
+Figures from `signoff run signoff/ammof.toml` on the schematic (every block as hand-written transistors, the
+sequencer as its mapped netlist in Icarus), at the corners of the specification: tt (3.3 V, 27 C),
+slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). No block is drawn yet, so no figure comes from an extracted
+layout, and no figure comes from a model. RUN_NOTE
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands do all the set-up on a machine with the kit, ngspice, Yosys, Icarus and signoff installed:
+
+```
+make demo    # the whole macro at the typical corner: the func bench through signoff sim
+make test    # measurement tests, then signoff run on every configuration, then the pending list
+```
+
+`make sim BENCH=ac CORNER=slow` runs one bench at one corner.
+
+## Sign-off
+
+The project needs the `signoff` command, which runs the benches at every corner and holds each figure to
+the locked rows of the specification (signoff/ammof.limits.toml, an unchanged copy). Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its
+reason, and that list also names every part of the specification not built yet.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the parents ammof_analog.spice and ammof.spice |
+| rtl/ | the sequencer in SystemVerilog |
+| bench/ | plain ngspice decks, one a bench, with the shared fixtures |
+| ammof_meas/ | the Python measurements (f0, Q, THD, wake time, ring-down, gains) that the decks' post steps run |
+| tests/ | tests of the measurements; their inputs are in tests/cases/ |
+| scripts/ | generators of the sequencer's netlists (build/ only) |
+| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| doc/ | datasheet, design review, design failures |

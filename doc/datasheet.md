@@ -1,0 +1,71 @@
+# Ammof datasheet
+
+Ammof filters one monitor-photodiode current into a low-pass current for the average-power loop and a
+band-pass current for the pilot-tone loop. Both outputs sink current from the next stage's diode-connected
+PMOS loads on the host's supply, so the output current is the load's and not VDDA's. Every figure below
+names the run that made it and its source. All come from the schematic (hand-written transistor netlists
+with estimated wire loads); nothing here is extracted or from a model yet.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VDDD | supply | 1.08 to 1.32 V | logic supply of the sequencer and the level-shifter inputs |
+| VSS | supply | 0 V | ground |
+| IPD | input | current in, pin near 0.7 to 0.85 V | photodiode anode, 1 to 20 uA average plus pilot; the cathode goes to the host's own supply |
+| IREF | input | 1 uA in, pin near 0.64 to 0.79 V | bias reference from the host's own supply; always takes its current, also in power-down |
+| ILP | output | sinks current, 1.0 V to VDDA | low-pass output, 1 uA + K x IPD/5 at DC |
+| IBP | output | sinks current, 1.0 V to VDDA | band-pass output, 2 uA + IPD/5 x H_BP(f), gain +1 at f0 at every Q code |
+| CLK | input | VDDD | 1 MHz clock |
+| PD | input | VDDD | power-down, active high, asynchronous |
+| F0_1, F0_0 | input | VDDD | f0 code |
+| Q_1, Q_0 | input | VDDD | Q code |
+| READY | output | VDDD | high when the outputs are valid |
+
+## Codes
+
+| F0 code | Nominal f0 | C1 / C2 units on |
+|---|---|---|
+| 00 | 50 kHz | 4 |
+| 01 | 100 kHz | 2 |
+| 10, 11 | 200 kHz | 1 |
+
+| Q code | Q | K | Low-pass gain ILP/IPD at DC | ILP at IPD = 10 uA |
+|---|---|---|---|---|
+| 00 | 0.707 | 1.00 | 0.200 | 3.0 uA |
+| 01 | 1 | 0.707 | 0.141 | 2.4 uA |
+| 10, 11 | 3 | 0.236 | 0.047 | 1.5 uA |
+
+The low-pass gain is K/5 and so changes with the Q code. The average-power loop must use the setpoint of the
+code in force. Both codes are sampled while the integrators are held in reset after PD falls, from two equal
+synchronised samples, and are held while READY is high. A new code therefore takes effect only through a
+power-down cycle, and READY is low across every gain change.
+
+## Wake-up sequence
+
+PD is the sequencer's asynchronous reset. While PD is high the bias is off, the integrators are held at VCM,
+the outputs and their offsets are off and READY is low. The host holds PD high while the supplies ramp.
+
+| Phase | Clocks | What happens |
+|---|---|---|
+| synchronise | 2 to 3 | PD release passes two flip-flops |
+| BIAS | 8 | bias and VCM settle, integrators held in reset, codes sampled |
+| SETTLE | 24 | integrators released, filter settles, outputs still off |
+| RUN | | outputs and offsets on, READY high |
+
+READY rises 35.5 us after PD falls with a 1 MHz clock. Without a clock READY never rises.
+
+## Performance
+
+PERFORMANCE_TABLE
+
+## Limits of use
+
+- IREF moves every Gm together and so trims f0, but it also scales IB and IA of the MO-CCCA. Below about
+  0.8 uA of IREF the MO-CCCA clips inside the 20 uA input range. Keep IREF between 0.8 and 1.2 uA; the trim
+  range has not been characterised.
+- The low-pass output mirror uses large devices for matching, and its own pole sits between 100 and 300 kHz.
+  This does not matter to an average-power loop, but the low-pass output is not a wideband copy of the
+  filter's low-pass response.
+- The band-pass output mirror uses small devices for speed, so its gain carries a few percent of mismatch.
