@@ -9,7 +9,7 @@ CORNER   ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq test pytest signoff demo sim clean
+.PHONY: all venv seq test pytest signoff demo sim plots clean
 
 all: seq
 
@@ -61,6 +61,11 @@ demo: venv seq
 
 sim: venv seq
 	signoff sim signoff/ammof.toml $(BENCH) --corner $(CORNER)
+
+# DATASHEET PLOT
+# From the last signoff run's ac bench at tt.
+plots: venv
+	$(PYTHON) scripts/plot_response.py build/signoff/ammof/spec/ac/tt doc/bp_response.png
 
 clean:
 	rm -rf build

@@ -108,8 +108,10 @@ First reading
    * - M7
      - Lag in the MO-CCCA damping path moves f0 with K by up to 7 %.
      - minor
-     - The MO-CCCA input pole is kept above 20 f0.
-     - stretch row f0_across_q
+     - The plan kept the MO-CCCA pole above 20 f0. The first MO-CCCA reached only 1.0 to 1.3 MHz with
+       about 330 ns of delay at 100 kHz, and f0 moved 27 % across the codes. Gate-only resistors on its
+       diodes now give a lead that cancels most of the delay.
+     - ac bench (f0 per code); mocca_k bench (bandwidth, delay); stretch row f0_across_q
 
 Second reading
 --------------

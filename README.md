@@ -28,9 +28,31 @@ The f0 code switches capacitor units. doc/datasheet.md describes the pins, codes
 Figures from `signoff run signoff/ammof.toml` on the schematic (every block as hand-written transistors, the
 sequencer as its mapped netlist in Icarus), at the corners of the specification: tt (3.3 V, 27 C),
 slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). No block is drawn yet, so no figure comes from an extracted
-layout, and no figure comes from a model. RUN_NOTE
+layout, and no figure comes from a model.
 
-RESULTS_TABLE
+The figures come from one run of `signoff run signoff/ammof.toml` at commit f29f604 (verdict SIGNOFF OPEN,
+5.5 minutes on 8 cores). Every row above is marked "met on the schematic" there; the rows of the drawn core,
+the model and the sequencer's own checks wait on parts that are not built, as signoff/pending lists.
+
+| Row of the specification | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Band-pass f0, every Q code | 70 to 140 kHz | 100.4 to 104.6 | 93.9 to 95.5 | 105.1 to 114.2 |
+| Band-pass Q, Q = 0.707 code | 0.566 to 0.848 | 0.603 | 0.622 | 0.577 |
+| Band-pass Q, Q = 1 code | 0.8 to 1.2 | 0.908 | 0.919 | 0.894 |
+| Band-pass Q, Q = 3 code | 2.4 to 3.6 | 2.83 to 2.86 | 2.77 | 2.97 |
+| f0 across the Q codes (stretch) | at most 3 % | 4.1 % | 1.8 % | 8.3 % |
+| Active VDDA current, READY high, per Q code | at most 30 uA | 13.7 to 15.1 uA | | |
+| Active VDDA current (stretch) | at most 15 uA | 15.1 uA (missed) | | |
+| Power-down VDDA current | at most 100 nA | 3.1 nA | 2.9 nA | 5.1 nA |
+| Output current while powered down | at most 10 nA | 0.003 nA | 0.003 nA | 0.006 nA |
+| Output current from PD release until READY | at most 10 nA | 0.48 nA | 0.30 nA | 0.64 nA |
+| Wake-up at Q = 1, release to envelope within 5 % | at most 50 us | 47 us | 47 us | 47 us |
+| Band-pass THD, Q = 3, 20 % pilot at f0 | at most 1 % | 0.42 % | 0.37 % | 0.49 % |
+| Ring-down 60 us after the pilot stops, Q = 3 | at most 5 % | 0.24 % | 0.35 % | 0.27 % |
+| Low-pass gain spread, sigma/mean of 30 seeds | at most 0.0333 | 0.0259 | | |
+| Main function, gain error after READY, Q = 0.707 | at most 0.15 (tt), 0.3 | 0.036 | 0.022 | 0.056 |
+| Model against transistors, band-pass f0 | at most 5 % | not built | | |
+| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 ns | not built | | |
 
 ## Set-up
 

@@ -58,7 +58,29 @@ READY rises 35.5 us after PD falls with a 1 MHz clock. Without a clock READY nev
 
 ## Performance
 
-PERFORMANCE_TABLE
+From `signoff run signoff/ammof.toml` at commit f29f604, schematic, 100 kHz code, IPD = 10 uA unless stated.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band-pass f0 over the Q codes | 100.4 to 104.6 kHz | 93.9 to 95.5 kHz | 105.1 to 114.2 kHz |
+| Q at codes 00, 01, 10 | 0.603, 0.908, 2.83 to 2.86 | 0.622, 0.919, 2.77 | 0.577, 0.894, 2.97 |
+| Band-pass gain IBP/IPD at f0 | 0.198 | 0.190 | 0.208 |
+| Band-pass THD, Q = 3, 20 % pilot at f0 | 0.42 % | 0.37 % | 0.49 % |
+| Band-pass and low-pass gain error after READY, Q = 0.707 | 3.6 % | 2.2 % | 5.6 % |
+| VDDA current, READY high, over the Q codes | 13.7 to 15.1 uA | | |
+| VDDA current in power-down, 20 uA with pilot on IPD | 3.1 nA | 2.9 nA | 5.1 nA |
+| READY after PD falls | 35.5 us | 35.5 us | 35.5 us |
+| Band-pass envelope within 5 % after PD falls, Q = 1 | 47 us | 47 us | 47 us |
+| IPD pin in power-down at 20 uA | 0.78 V | 0.85 V | 0.70 V |
+| IREF pin in power-down | 0.72 V | 0.79 V | 0.64 V |
+| Low-pass gain spread, sigma/mean, 30 seeds | 0.0259 | | |
+| Low-pass offset at the pin, sigma, 30 seeds | 275 nA | | |
+
+The band-pass response at each Q code (same run, tt) is in bp_response.png. Above about 300 kHz the response
+at the Q = 0.707 code flattens near -20 dB (6 dB below the peak) before it falls steeply beyond 1 MHz. The
+shelf comes from the lead that the MO-CCCA uses to cancel its own delay.
+
+![Band-pass response](bp_response.png)
 
 ## Limits of use
 

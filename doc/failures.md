@@ -10,8 +10,13 @@ HD2 and a DC sweep of OTA1 into the output mirror was linear, so the distortion 
 mirror had ten W = 30 um, L = 10 um copies on its gate line (several pF), driven only by the input device's
 transconductance at 0.1 to 0.3 uA. Its pole sat near f0 and moved with the signal current.
 
-Fix: the output mirror is redrawn with a buffered gate line and smaller units at a larger overdrive (see the
-output mirror block notes).
+A source follower driving the gate line (a beta helper) was tried first. It raised the pole only to about
+1 MHz, left 0.5 % HD2, rang with 23 % overshoot because the follower pole sat on the input pole, and lost its
+operating point at the slow corner. It was dropped.
+
+Fix: the band-pass output has a mirror of its own (ammof_outmirror_bp) with eleven W = 1 um, L = 5 um units on
+about 0.15 pF, whose pole is near 1.2 MHz. THD at the Q = 3 code fell to 0.37 to 0.49 % over the corners.
+The low-pass output keeps the large matched mirror, because its gain spread is a row and its signal is DC.
 
 ## Integrator reset too heavy for the VCM buffer
 
@@ -19,10 +24,36 @@ The first bias block drove VCM from a buffer that could source about 0.2 uA. In 
 VSS, and the integrator reset ties N1, N2 and the parked capacitor units (about 30 pF) to VCM, so on wake VCM
 could not reach 1.6 V within the 8 us bias phase.
 
-Fix: a class-AB VCM output stage with a small quiescent current.
+Fix: a two-stage VCM buffer with a wide PMOS pull-up that idles at 0.3 uA and gives about 15 uA on wake,
+a three-unit sink, and 8 pF of MIM on VCM to absorb the charge kick of the reset switches. The reference
+branches of VBP, VBPC and VBNC carry twice their current so that the lines settle to 2 mV within 5 us. The
+bias block now draws about 2.3 uA.
 
 ## Sequencer transient stops with "timestep too small"
 
 Transients of the sequencer netlist (sg13g2 stdcells on transistors) stopped at clock edges with
 "Timestep too small ... trouble with node clk" at every corner, after 2 to 30 us. A single flip-flop ran clean,
 but a ring of 28 flip-flops on one clock failed the same way.
+
+The cause was not found. Tighter and looser tolerances (trtol, reltol, vntol, abstol, chgtol), gear and
+backward-Euler integration, gmin, rshunt and cshunt, a clock buffer tree of fan-out six, 5 and 10 ns clock
+edges and smooth clock edges all failed at some edge. A ring of 16 flip-flops and 56 plain inverters on one
+clock ran clean.
+
+Fix, for now: the benches run the mapped netlist in Icarus through ngspice's d_cosim, with the flip-flops as
+their Liberty functions (Yosys read_liberty) and the kit's stdcell buffers on transistors at every pin. The
+transistor-level netlist is still generated and the item stays on the pending list.
+
+## Filter f0 moved with the Q code
+
+With the fast band-pass mirror in place, the band-pass centre at tt was 104 kHz at Q = 3, 116 kHz at Q = 1 and
+127 kHz at Q = 0.707, and the Q = 0.707 peak reached 153 kHz at fast, over the 140 kHz limit. The slow
+first output mirror had hidden this by pulling the apparent peak down. The cause is lag in the damping path
+(N1, OTA1's X output, X, MO-CCCA, N1), which lowers the effective C1 by K Gm1 tau. The MO-CCCA's group delay
+at 100 kHz was about 330 ns, spread over every node of its path.
+
+Fix: the sum and turn-around diodes of the MO-CCCA take their gates through gate-only rppd resistors (620
+and 780 kOhm), so the diodes answer late and their copies lead. f0 now moves 1.8 to 8.3 % across the codes
+(4.1 % at tt) and stays within 94 to 114 kHz. The lead is fixed while the lag follows gm, so the remaining
+delay spreads from 25 ns (slow) to 123 ns (fast), and the MO-CCCA response peaks by 8 to 11 dB at a few MHz.
+A faster MO-CCCA is the better cure and is still to be done.
