@@ -63,7 +63,7 @@ def main(netlist_json, stdcell_spice, output):
 
     # FANOUT BUFFERS
     # Nets that drive more than MAX_FANOUT inputs (the clock, the reset) get a tree of buffers, as placement
-    # would add. Without them ngspice stops at clock edges with 'timestep too small'.
+    # would add.
     loads = {}
     for number, (kind, pins, nodes) in enumerate(instances):
         for position, (pin, node) in enumerate(zip(pins, nodes)):
