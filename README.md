@@ -33,6 +33,11 @@ layout, and no figure comes from a model.
 The figures come from one run of `signoff run signoff/ammof.toml` at commit f29f604 (verdict SIGNOFF OPEN,
 5.5 minutes on 8 cores). Every row above is marked "met on the schematic" there; the rows of the drawn core,
 the model and the sequencer's own checks wait on parts that are not built, as signoff/pending lists.
+signoff notes that the benches with the sequencer (supply, pdown, wake, func) and the OTA bench reached their
+operating point only through ngspice's transient fallback. The sequenced benches start with PD high, so the
+sequencer and the level shifters begin from their reset state. The sequencer runs as its mapped netlist in
+Icarus inside ngspice, with the kit's buffers on transistors at its pins, for the reason given in
+doc/failures.md.
 
 | Row of the specification | Limit | tt | slow | fast |
 |---|---|---|---|---|
