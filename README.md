@@ -83,6 +83,7 @@ reason, and that list also names every part of the specification not built yet.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the parents ammof_analog.spice and ammof.spice |
 | rtl/ | the sequencer in SystemVerilog |
+| sim/ | the one-vector wrapper that ngspice's d_cosim loads around the mapped sequencer |
 | bench/ | plain ngspice decks, one a bench, with the shared fixtures |
 | ammof_meas/ | the Python measurements (f0, Q, THD, wake time, ring-down, gains) that the decks' post steps run |
 | tests/ | tests of the measurements; their inputs are in tests/cases/ |

@@ -8,6 +8,8 @@ with estimated wire loads); nothing here is extracted or from a model yet.
 
 ## Pins
 
+The pin voltages in this table come from the pdown bench of the run named under Performance.
+
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDDA | supply | 3.0 to 3.6 V | analog supply |
@@ -30,6 +32,9 @@ with estimated wire loads); nothing here is extracted or from a model yet.
 | 00 | 50 kHz | 4 |
 | 01 | 100 kHz | 2 |
 | 10, 11 | 200 kHz | 1 |
+
+Nominal values, from K = n IB / 2 IA; the measured K per code is within 3 % of them (mocca_k bench, which biases the MO-CCCA from its own
+stand-in lines rather than ammof_bias, same run).
 
 | Q code | Q | K | Low-pass gain ILP/IPD at DC | ILP at IPD = 10 uA |
 |---|---|---|---|---|
@@ -54,7 +59,7 @@ the outputs and their offsets are off and READY is low. The host holds PD high w
 | SETTLE | 24 | integrators released, filter settles, outputs still off |
 | RUN | | outputs and offsets on, READY high |
 
-READY rises 35.5 us after PD falls with a 1 MHz clock. Without a clock READY never rises.
+READY rises 35.5 us after PD falls with a 1 MHz clock (wake bench, run named under Performance). Without a clock READY never rises.
 
 ## Performance
 
@@ -87,7 +92,8 @@ shelf comes from the lead that the MO-CCCA uses to cancel its own delay.
 - IREF moves every Gm together and so trims f0, but it also scales IB and IA of the MO-CCCA. Below about
   0.8 uA of IREF the MO-CCCA clips inside the 20 uA input range. Keep IREF between 0.8 and 1.2 uA; the trim
   range has not been characterised.
-- The low-pass output mirror uses large devices for matching, and its own pole sits between 100 and 300 kHz.
-  This does not matter to an average-power loop, but the low-pass output is not a wideband copy of the
-  filter's low-pass response.
-- The band-pass output mirror uses small devices for speed, so its gain carries a few percent of mismatch.
+- The low-pass output mirror uses large devices for matching. A hand estimate from its gate capacitance puts
+  its own pole between 100 and 300 kHz (not simulated on its own). This does not matter to an average-power
+  loop, but the low-pass output is not a wideband copy of the filter's low-pass response.
+- The band-pass output mirror uses small devices for speed. Its gain mismatch has not been simulated; a hand
+  estimate from the unit area gives a few percent.
