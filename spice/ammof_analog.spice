@@ -16,6 +16,7 @@ xfront VDDA VSS IPD X EN ENB ammof_front
 * MO-CCCA
 xmocca VDDA VSS X A B EN ENB VBN VBNC VBP VBPC ammof_mocca
 xcore  VDDA VSS A B N1 EN ENB IAHI IAHIB NTHIRD NTHIRDB VBN VBNC VBP VBPC ammof_mocca_core
+xtrim  VDDA VSS N1 VCM IAHI IAHIB NTHIRD NTHIRDB ammof_ctrim
 
 * INTEGRATORS
 xota1 VDDA VSS N1 VCM N2 X BPO EN ENB VBN VBNC VBP VBPC ammof_ota1

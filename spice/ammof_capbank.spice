@@ -7,10 +7,10 @@ XC13  P13  VSS cap_cmim w=40.8u l=40.8u
 XC14  P14  VSS cap_cmim w=40.8u l=40.8u
 
 * C2 UNITS ON N2 WITH SERIES R
-XR21  N2   P21  VSS rppd w=1u l=70u b=0                           $ R times 5 pF cancels the OTA lag at f0
-XR22  Q22  P22  VSS rppd w=1u l=70u b=0
-XR23  Q23  P23  VSS rppd w=1u l=70u b=0
-XR24  Q24  P24  VSS rppd w=1u l=70u b=0
+XR21  N2   P21  VSS rppd w=1u l=48u b=0                           $ R times 5 pF cancels the OTA lag at f0
+XR22  Q22  P22  VSS rppd w=1u l=48u b=0
+XR23  Q23  P23  VSS rppd w=1u l=48u b=0
+XR24  Q24  P24  VSS rppd w=1u l=48u b=0
 XC21  P21  VSS cap_cmim w=57.6u l=57.6u                           $ 5 pF, always on
 XC22  P22  VSS cap_cmim w=57.6u l=57.6u
 XC23  P23  VSS cap_cmim w=57.6u l=57.6u

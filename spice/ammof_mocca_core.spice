@@ -32,67 +32,51 @@ xmbb SB P2 B B sg13_hv_pmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
 xmbc SB B VDDA VDDA sg13_hv_pmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
 
 * SUM A DIODE
-xmda1a da1 SAG da1s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u  $ series pair, same area at half gm/Id
-xmda1b da1s SAG VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmda2a da2 SAG da2s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmda2b da2s SAG VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmda3a da3 SAG da3s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmda3b da3s SAG VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
+xmda1 da1 SA VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u  $ W/L 0.075 on 2 um2 keeps the sum node fast; its mismatch is a small share of K
+xmda2 da2 SA VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmda3 da3 SA VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmdac1 SA VBNC da1 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 xmdac2 SA VBNC da2 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 xmdac3 SA VBNC da3 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 
-* The diode gates sit behind a gate-only rppd, so the diode answers late and the copies
-* get a lead that cancels most of the damping-path lag that would move f0 with K.
-xrsa SA SAG VSS rppd w=0.5u l=1200u b=0  $ 620k, R times diode gate C near the node lag
 * SUM A TURNED UP
 * NTHIRD is unused here because both switch polarities that this core needs are NMOS.
-xmqa1a qa1 SA qa1s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmqa1b qa1s SA VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmqa2a qa2 SA qa2s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmqa2b qa2s SA VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmqa3a qa3 SA qa3s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmqa3b qa3s SA VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
+xmqa1 qa1 SA VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmqa2 qa2 SA VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmqa3 qa3 SA VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmqac1 PA VBNC qa1 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 xmqac2 sq2 VBNC qa2 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 xmqac3 sq3 VBNC qa3 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 xmsq2 PA NTHIRDB sq2 VSS sg13_hv_nmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
 xmsq3 PA NTHIRDB sq3 VSS sg13_hv_nmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
-xmpa1 pa1 PAG VDDA VDDA sg13_hv_pmos w=3u l=10u as=1.5p ad=1.5p ps=7u pd=7u
-xmpa2 pa2 PAG VDDA VDDA sg13_hv_pmos w=3u l=10u as=1.5p ad=1.5p ps=7u pd=7u
-xmpa3 pa3 PAG VDDA VDDA sg13_hv_pmos w=3u l=10u as=1.5p ad=1.5p ps=7u pd=7u
+xmpa1 pa1 PA VDDA VDDA sg13_hv_pmos w=0.8u l=2.65u as=0.4p ad=0.4p ps=2.6u pd=2.6u  $ W/L 0.3 on 2 um2, fast turn-around node
+xmpa2 pa2 PA VDDA VDDA sg13_hv_pmos w=0.8u l=2.65u as=0.4p ad=0.4p ps=2.6u pd=2.6u
+xmpa3 pa3 PA VDDA VDDA sg13_hv_pmos w=0.8u l=2.65u as=0.4p ad=0.4p ps=2.6u pd=2.6u
+
 xmpac1 PA VBPC pa1 VDDA sg13_hv_pmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u
 xmpac2 PA VBPC pa2 VDDA sg13_hv_pmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u
 xmpac3 PA VBPC pa3 VDDA sg13_hv_pmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u
 
-xrpa PA PAG VSS rppd w=0.5u l=1200u b=0  $ lead for the turn-around
 * SUM B DIODE
-xmdb1a db1 SBG db1s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmdb1b db1s SBG VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmdb2a db2 SBG db2s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmdb2b db2s SBG VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmdb3a db3 SBG db3s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmdb3b db3s SBG VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
+xmdb1 db1 SB VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmdb2 db2 SB VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmdb3 db3 SB VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmdbc1 SB VBNC db1 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 xmdbc2 SB VBNC db2 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 xmdbc3 SB VBNC db3 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 
-xrsb SB SBG VSS rppd w=0.5u l=1200u b=0  $ lead for the B sum
 * OUTPUT MIRRORS ONTO NODE 1
 * For n = 1/3 units 2 and 3 of the turn-around copy and of the sink side drop out through their
 * series switches. Cutting the turn-around rather than the PMOS outputs saves 0.6 uA at Q = 3.
-xmoa1 oa1 PA VDDA VDDA sg13_hv_pmos w=3u l=10u as=1.5p ad=1.5p ps=7u pd=7u
-xmoa2 oa2 PA VDDA VDDA sg13_hv_pmos w=3u l=10u as=1.5p ad=1.5p ps=7u pd=7u
-xmoa3 oa3 PA VDDA VDDA sg13_hv_pmos w=3u l=10u as=1.5p ad=1.5p ps=7u pd=7u
+xmoa1 oa1 PA VDDA VDDA sg13_hv_pmos w=0.8u l=2.65u as=0.4p ad=0.4p ps=2.6u pd=2.6u
+xmoa2 oa2 PA VDDA VDDA sg13_hv_pmos w=0.8u l=2.65u as=0.4p ad=0.4p ps=2.6u pd=2.6u
+xmoa3 oa3 PA VDDA VDDA sg13_hv_pmos w=0.8u l=2.65u as=0.4p ad=0.4p ps=2.6u pd=2.6u
 xmoac1 N1 VBPC oa1 VDDA sg13_hv_pmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u
 xmoac2 N1 VBPC oa2 VDDA sg13_hv_pmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u
 xmoac3 N1 VBPC oa3 VDDA sg13_hv_pmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u
-xmob1a ob1 SB ob1s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmob1b ob1s SB VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmob2a ob2 SB ob2s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmob2b ob2s SB VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmob3a ob3 SB ob3s VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
-xmob3b ob3s SB VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u
+xmob1 ob1 SB VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmob2 ob2 SB VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmob3 ob3 SB VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmobc1 N1 VBNC ob1 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 xmobc2 sb2 VBNC ob2 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
 xmobc3 sb3 VBNC ob3 VSS sg13_hv_nmos w=1.5u l=2u as=0.75p ad=0.75p ps=4u pd=4u
@@ -117,7 +101,4 @@ cwsa SA VSS 20f
 cwsb SB VSS 20f
 cwpa PA VSS 20f
 cwn N1 VSS 30f
-cwsag SAG VSS 10f
-cwsbg SBG VSS 10f
-cwpag PAG VSS 10f
 .ends ammof_mocca_core

@@ -9,38 +9,38 @@ XM1    D1   N1   TAIL VSS  sg13_hv_nmos w=3.7u l=2u as=1.85p ad=1.85p ps=8.4u pd
 XM2    D2   VCM  TAIL VSS  sg13_hv_nmos w=3.7u l=2u as=1.85p ad=1.85p ps=8.4u pd=8.4u
 
 * PMOS LOAD DIODES
-XP1    S1   D1   VDDA VDDA sg13_hv_pmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u   $ two units, unit W/L at L = 4 um to keep the mirror poles high
-XP1C   D1   VBPC S1   VDDA sg13_hv_pmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
-XP2    S2   D2   VDDA VDDA sg13_hv_pmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XP2C   D2   VBPC S2   VDDA sg13_hv_pmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
+XP1    S1   D1   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u   $ unit W/L 0.2 on 0.8 um2: these mirrors sit in the damping loop, so speed comes before matching
+XP1C   D1   VBPC S1   VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XP2    S2   D2   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XP2C   D2   VBPC S2   VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * FOLDED COPIES INTO NMOS DIODES
-XP1F   S1F  D1   VDDA VDDA sg13_hv_pmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XP1FC  G1   VBPC S1F  VDDA sg13_hv_pmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
-XP2F   S2F  D2   VDDA VDDA sg13_hv_pmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XP2FC  G2   VBPC S2F  VDDA sg13_hv_pmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
-XN1    T1   G1   VSS  VSS  sg13_hv_nmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u   $ two units, unit W/L, so VBNC fits
-XN1C   G1   VBNC T1   VSS  sg13_hv_nmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
-XN2    T2   G2   VSS  VSS  sg13_hv_nmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XN2C   G2   VBNC T2   VSS  sg13_hv_nmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
+XP1F   S1F  D1   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XP1FC  G1   VBPC S1F  VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XP2F   S2F  D2   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XP2FC  G2   VBPC S2F  VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XN1    T1   G1   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u   $ unit W/L, so VBNC fits
+XN1C   G1   VBNC T1   VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XN2    T2   G2   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XN2C   G2   VBNC T2   VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * OUTPUT TO N2, +GM1
-XON2P  SA   D1   VDDA VDDA sg13_hv_pmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XON2PC N2   VBPC SA   VDDA sg13_hv_pmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
-XON2N  TA   G2   VSS  VSS  sg13_hv_nmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XON2NC N2   VBNC TA   VSS  sg13_hv_nmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
+XON2P  SA   D1   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XON2PC N2   VBPC SA   VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XON2N  TA   G2   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XON2NC N2   VBNC TA   VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * OUTPUT TO X, -GM1
-XOXP   SB   D2   VDDA VDDA sg13_hv_pmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XOXPC  X    VBPC SB   VDDA sg13_hv_pmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
-XOXN   TB1  G1   VSS  VSS  sg13_hv_nmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XOXNC  X    VBNC TB1  VSS  sg13_hv_nmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
+XOXP   SB   D2   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XOXPC  X    VBPC SB   VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XOXN   TB1  G1   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XOXNC  X    VBNC TB1  VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * OUTPUT TO BPO, -GM1
-XOBP   SC   D2   VDDA VDDA sg13_hv_pmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XOBPC  BPO  VBPC SC   VDDA sg13_hv_pmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
-XOBN   TC   G1   VSS  VSS  sg13_hv_nmos w=0.8u l=4u ng=2 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XOBNC  BPO  VBNC TC   VSS  sg13_hv_nmos w=2u l=2u ng=2 as=1p ad=1p ps=5u pd=5u
+XOBP   SC   D2   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XOBPC  BPO  VBPC SC   VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XOBN   TC   G1   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XOBNC  BPO  VBNC TC   VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * POWER-DOWN CLAMPS
 XPD1   D1   EN   VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
