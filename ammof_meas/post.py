@@ -36,16 +36,27 @@ def ready_time(time, ready, threshold):
     return float(time[above[0]])
 
 
-def ac(folder):
+F0_CODES = ("50", "100", "200")
+
+
+def ac(folder, f0_codes=F0_CODES):
+    """f0 and Q per code, f0 spread across the Q codes per f0 code, stop-band excess per code.
+
+    The 100 kHz code keeps the plain names of the locked rows; the others carry their code in the name.
+    """
     figures = []
-    f0s = []
-    for code in Q_CODES:
-        data = read(Path(folder) / f"ac_q{code}.txt")
-        f0, quality = signals.bandpass_f0_q(column(data, "frequency"), column(data, "i(vibp)"))
-        f0s.append(f0)
-        figures.append(("f0_khz", f0 / 1e3))
-        figures.append((f"q_{code}", quality))
-    figures.append(("f0_spread_pct", 100 * (max(f0s) - min(f0s)) / np.mean(f0s)))
+    for f0_code in f0_codes:
+        f0s = []
+        tag = "" if f0_code == "100" else f"_{f0_code}"
+        for code in Q_CODES:
+            data = read(Path(folder) / f"ac_f{f0_code}_q{code}.txt")
+            frequency, response = column(data, "frequency"), column(data, "i(vibp)")
+            f0, quality = signals.bandpass_f0_q(frequency, response)
+            f0s.append(f0)
+            figures.append((f"f0{tag}_khz", f0 / 1e3))
+            figures.append((f"q{tag}_{code}", quality))
+            figures.append(("stopband_excess_db", signals.stopband_excess_db(frequency, response, f0, quality)))
+        figures.append((f"f0_spread{tag}_pct", 100 * (max(f0s) - min(f0s)) / np.mean(f0s)))
     return figures
 
 
@@ -103,7 +114,12 @@ def func(folder):
     return [("bp_gain", bp_gain), ("lp_gain", lp_gain), ("gain_err", error)]
 
 
-BENCHES = {"ac": ac, "thd": thd, "ringdown": ringdown, "wake": wake, "func": func}
+def acq(folder):
+    """The 100 kHz code alone, for the mismatch runs."""
+    return ac(folder, ("100",))
+
+
+BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "func": func}
 
 
 def main(argv):

@@ -50,6 +50,34 @@ def bandpass_f0_q(frequency, response):
     return f0, f0 / (upper - lower)
 
 
+def stopband_excess_db(frequency, response, f0, quality, above=2.0):
+    """Largest excess in dB of a band-pass response over the ideal biquad of the given f0 and Q, above above*f0.
+
+    The ideal response is scaled to the measured gain at f0, so only the shape counts.
+    """
+    frequency = _check_scale(frequency, "frequency")
+    magnitude = np.abs(np.asarray(response))
+    if magnitude.shape != frequency.shape or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise MeasurementError("response does not match the frequency scale")
+    if not (np.isfinite(f0) and f0 > 0 and np.isfinite(quality) and quality > 0):
+        raise MeasurementError("f0 and Q must be positive")
+    if not frequency[0] < f0 < frequency[-1]:
+        raise MeasurementError("f0 lies outside the sweep")
+    stop = frequency >= above * f0
+    if np.count_nonzero(stop) < 4:
+        raise MeasurementError(f"fewer than four points above {above:g} f0")
+
+    ratio = frequency / f0
+    ideal = np.abs(1j * ratio / quality / (1 - ratio ** 2 + 1j * ratio / quality))
+
+    # gain fitted over the pass band, because a sharp peak falls between sweep points
+    band = ideal >= 1 / np.sqrt(2)
+    if np.count_nonzero(band) < 3:
+        raise MeasurementError("fewer than three points in the pass band")
+    gain = np.exp(np.mean(np.log(magnitude[band] / ideal[band])))
+    return float(np.max(20 * np.log10(magnitude[stop] / (gain * ideal[stop]))))
+
+
 def uniform(time, signal, start, stop, points_per_second):
     """Resample a transient waveform on an even grid between start and stop."""
     time = _check_scale(time, "time")

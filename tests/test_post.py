@@ -23,8 +23,8 @@ def write_ac(path, f0, quality, gain=0.2):
 
 def test_ac_figures(tmp_path):
     for code, f0, quality in [("0707", 99e3, 0.72), ("1", 101e3, 1.05), ("3", 100e3, 2.9)]:
-        write_ac(tmp_path / f"ac_q{code}.txt", f0, quality)
-    figures = post.ac(tmp_path)
+        write_ac(tmp_path / f"ac_f100_q{code}.txt", f0, quality)
+    figures = post.acq(tmp_path)
     f0s = [value for name, value in figures if name == "f0_khz"]
     assert f0s == pytest.approx([99, 101, 100], rel=0.005)
     named = dict(figures)
@@ -34,9 +34,9 @@ def test_ac_figures(tmp_path):
 
 
 def test_ac_missing_code_fails(tmp_path):
-    write_ac(tmp_path / "ac_q0707.txt", 100e3, 0.7)
+    write_ac(tmp_path / "ac_f100_q0707.txt", 100e3, 0.7)
     with pytest.raises(MeasurementError):
-        post.ac(tmp_path)
+        post.acq(tmp_path)
 
 
 @pytest.mark.parametrize("case", ["garbled_ac.txt", "short_row_ac.txt"])
