@@ -108,10 +108,11 @@ First reading
    * - M7
      - Lag in the MO-CCCA damping path moves f0 with K by up to 7 %.
      - minor
-     - The plan kept the MO-CCCA pole above 20 f0. The first MO-CCCA reached only 1.0 to 1.3 MHz with
-       about 330 ns of delay at 100 kHz, and f0 moved 27 % across the codes. Gate-only resistors on its
-       diodes now give a lead that cancels most of the delay.
-     - ac bench (f0 per code); mocca_k bench (bandwidth, delay); stretch row f0_across_q
+     - The plan kept the MO-CCCA pole above 20 f0, which the first MO-CCCA could not reach (about 330 ns
+       of delay at 100 kHz). The damping loop is now faster (about 140 ns) and its remaining lag is
+       cancelled by gate capacitance on node 1 switched with the Q code (see F1 to F4).
+     - loop bench (rows loop_phase, loop_mag, loop_peaking); ac bench (f0 per code); stretch rows
+       f0_across_q, f0_across_q_50k, f0_across_q_200k
 
 Second reading
 --------------
@@ -139,3 +140,51 @@ Second reading
      - Not fixed yet. The datasheet limits the IREF trim to 0.8 uA and above until IB and IA are taken
        from a reference of their own, and a run at 20 uA with pilot at the lowest trim is still to be made.
      - pending item ammof:iref_trim_range
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read netlist by netlist, its CI run was repeated on a clean clone, and its benches were run
+again at the 50 and 200 kHz codes, at five crossings of the specification's ranges and over 30 mismatch
+samples on every Q code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - At the 200 kHz code the band-pass has a second resonance near 820 to 880 kHz, higher than its
+       peak at f0. The gate-only rppd leads on the MO-CCCA diodes act as inductors that peak 8 to 11 dB
+       at a few MHz inside the damping loop.
+     - serious
+     - The leads are removed. The damping loop is made faster (cell B fed by a pushed current, single
+       fast sum mirrors, shorter follower pairs and OTA1 mirrors) and its remaining lag is cancelled by
+       HV NMOS gate capacitance on node 1 switched with the Q code.
+     - loop bench (rows loop_phase, loop_phase_100k, loop_phase_200k, loop_mag, loop_mag_100k,
+       loop_mag_200k, loop_peaking); ac bench (row stopband)
+   * - F2
+     - Q at the 0.707 code sits 15 % low and 3 of 30 mismatch samples fall below 0.5656, although K at
+       DC is within 2 %. The lead lifts \|K\| at f0.
+     - serious
+     - As F1. Every code is centred within 5 % at tt.
+     - rows q_centre_* (tt, nine codes); q_mismatch_0707, q_mismatch_1, q_mismatch_3 (30 samples)
+   * - F3
+     - f0 moves 4.1 % (tt) to 8.3 % (fast) across the Q codes.
+     - serious
+     - As F1.
+     - stretch rows f0_across_q, f0_across_q_50k, f0_across_q_200k
+   * - F4
+     - Above 3 f0 the band-pass lies 2 to 9 dB above an ideal biquad of its own f0 and Q.
+     - moderate
+     - As F1.
+     - ac bench, row stopband (at most 2 dB on every code)
+   * - F10
+     - No bench runs the 50 or 200 kHz code.
+     - minor
+     - The ac bench runs all nine settings of the analog top. Codes 11 drive the same lines as codes 10.
+     - ac bench; rows bp_f0_50k, bp_f0_200k, bp_q_*_50k, bp_q_*_200k

@@ -56,4 +56,55 @@ Fix: the sum and turn-around diodes of the MO-CCCA take their gates through gate
 and 780 kOhm), so the diodes answer late and their copies lead. f0 now moves 1.8 to 8.3 % across the codes
 (4.1 % at tt) and stays within 94 to 114 kHz. The lead is fixed while the lag follows gm, so the remaining
 delay spreads from 25 ns (slow) to 123 ns (fast), and the MO-CCCA response peaks by 8 to 11 dB at a few MHz.
-A faster MO-CCCA is the better cure and is still to be done.
+A faster MO-CCCA was the better cure; the next entry describes it.
+
+## Active-inductor leads in the damping loop
+
+The gate-only rppd leads on the MO-CCCA diodes made those diodes inductive. They peaked 8 to 11 dB at a few
+MHz inside the damping loop (node 1, OTA1's X output, X, MO-CCCA, node 1), raised |K| at f0 so that Q at the
+0.707 code sat 15 % low, lifted the band-pass 2 to 9 dB over an ideal biquad above 3 f0, and at the 200 kHz
+code gave a second resonance near 800 kHz above the band-pass peak.
+
+Fix: the leads are gone and the loop was made faster instead. Without them the loop lagged about 390 ns at tt
+(-245 mrad at 100 kHz). The node-by-node phases showed the follower node D (about 110 ns) and the sum and
+turn-around diodes SA, SB and PA (about 110 ns each) as the slow ones. We changed:
+
+- cell B takes 2 IB - (IB + i_x) pushed straight into its diode node, which the squarer turns into the same
+  output as a pulled input, so the inverting diode E and its mirror left the loop;
+- the sum and turn-around mirrors went from L = 10 um series pairs to single devices of the same W/L on 2 um2,
+  because a 30-seed run showed their mismatch to be a small share of K's;
+- the follower's input pairs went to L = 7 um (same W/L), and OTA1's mirrors to L = 2 um;
+- the remaining lag (145, 138 and 123 ns at the three Q codes, tt) is cancelled by HV NMOS gate capacitance on
+  node 1, switched with the Q code (ammof_ctrim). Gate capacitance follows the gate capacitance behind the lag
+  within about 1 % over the corners, where MIM would be 10 % off.
+
+With OTA1 faster, the C2 series resistors over-compensated the main loop and every Q sat 2 to 5 % low, so
+they went from 70 um to 48 um.
+
+## Capacitive trim fixes the phase but not the magnitude
+
+With the lag at 222 ns, the trim brought the loop phase within 7 to 23 mrad, yet the loop magnitude at 200 kHz
+read -4.5 % at tt. A capacitor cancels only the imaginary part of K Gm1 exp(-j w tau), and the real part
+falls as cos(w tau). The lag itself had to come below about 160 ns at tt, which the shorter input pairs and
+OTA1 mirrors gave.
+
+## Two speed-ups of the follower that made it slower
+
+Input pairs at W = 0.3 um (a higher overdrive on a third of the area, for the same current matching) raised
+the loop lag from 222 to 279 ns: the fixed capacitance on D (cascode drains, wiring, the follower device)
+dominates, so halving gm lost more than the smaller gates gained. Raising X with a second replica diode, so
+that the higher overdrive fitted, put X above D and reversed the follower device (287 ns). Both were dropped.
+
+## Loop bench saw the photodiode's AC source
+
+The first loop bench read K Gm1 as 20 mS. The fixture's photodiode source carries ac 1 for the ac bench, and
+`alter ipdc acmag=0` placed before the code loop was undone by each `reset`. The alter now follows every reset.
+
+## Low-pass offset spread grew with the faster OTA1
+
+The 30-sample sigma of the LP offset at the pin rose from 275 nA (first cut) to 532 nA, against a printed goal
+of 150 nA. The input pair's own offset cancels between OTA1's N2 and X outputs, but the copy errors of its
+output mirrors do not: their sum enters i_x, and K carries it to node 1 and the LP output. With the mirrors at
+L = 2 um (0.8 um2) that sum is about 30 nA at filter level. Doubling the sum mirrors of the MO-CCCA gave only
+500 nA; OTA1's mirrors at L = 3 um gave 417 nA but left the damping loop's magnitude at 200 kHz at -2.6 % at
+fast, too close to its 3 % budget. We kept L = 2 um and the goal stays missed.
