@@ -9,7 +9,7 @@ CORNER   ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq test pytest signoff demo sim plots clean
+.PHONY: all venv seq test pytest signoff demo sim crossings plots clean
 
 all: seq
 
@@ -61,6 +61,24 @@ demo: venv seq
 
 sim: venv seq
 	signoff sim signoff/ammof.toml $(BENCH) --corner $(CORNER)
+
+# CROSSINGS
+# Outside CI, because CI runs every signoff/*.toml. The run's status is kept until the record is written,
+# so that a miss still leaves its record.
+CROSSINGS        := signoff/crossings/ammof_crossings.toml
+CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_hot,slow_fast_passives,fast_slow_passives
+CROSSING_BENCHES := front bias ls ota mocca_k capbank outmirror ac
+CROSSING_RUN     := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+
+crossings: venv
+	mkdir -p build
+	status=0; $(CROSSING_RUN) > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; \
+	$(PYTHON) scripts/crossings_record.py --config $(CROSSINGS) --corners $(CROSSING_CORNERS) \
+	    --log build/crossings.log --status $$status --spec build/crossings/spec \
+	    --command "$(CROSSING_RUN)" > build/crossings.md || exit 1; \
+	mv build/crossings.md doc/crossings.md; \
+	exit $$status
 
 # DATASHEET PLOT
 # From the last signoff run's ac bench at tt.

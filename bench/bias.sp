@@ -224,11 +224,20 @@ let b = s3b - s3a
 let vcm_step_dip_mv = 500*(a + b + abs(a - b))
 let a = s2a - m2a
 let b = m2b - s2b
-let over = (a + b + abs(a - b))/2
+let over2 = (a + b + abs(a - b))/2
 let a = s3a - m3a
 let b = m3b - s3b
 let over3 = (a + b + abs(a - b))/2
-let over = (over + over3 + abs(over - over3))/2
+let step2 = abs(s2b - s2a)
+let step3 = abs(s3b - s3a)
+let share2 = 100*over2/step2
+let share3 = 100*over3/step3
+let vcm_step_rst_mv = 1000*step2
+let vcm_step_run_mv = 1000*step3
+let vcm_overshoot_rst_pct = share2
+let vcm_overshoot_run_pct = share3
+let vcm_step_overshoot_pct = (share2 + share3 + abs(share2 - share3))/2
+let over = (over2 + over3 + abs(over2 - over3))/2
 let vcm_step_overshoot_mv = 500*(over + abs(over))
 echo "vbnc_settle_us = $&vbnc_settle_us"
 echo "vbp_settle_us = $&vbp_settle_us"
@@ -241,5 +250,10 @@ echo "vcm_settle2mv_us = $&vcm_settle2mv_us"
 echo "vcm_rst_dev_mv = $&vcm_rst_dev_mv"
 echo "vcm_step_dip_mv = $&vcm_step_dip_mv"
 echo "vcm_step_overshoot_mv = $&vcm_step_overshoot_mv"
+echo "vcm_step_rst_mv = $&vcm_step_rst_mv"
+echo "vcm_step_run_mv = $&vcm_step_run_mv"
+echo "vcm_overshoot_rst_pct = $&vcm_overshoot_rst_pct"
+echo "vcm_overshoot_run_pct = $&vcm_overshoot_run_pct"
+echo "vcm_step_overshoot_pct = $&vcm_step_overshoot_pct"
 .endc
 .end

@@ -1,46 +1,60 @@
-* ammof OTA block bench
-.param vd={vdd}
+Ammof OTA block bench on the bias block, fed from the IREF fixture
 
-* BIAS STAND-IN
-VDDB vddb 0 {vdd}
-IREF vddb vbn 1u
-XBN  vbn  vbn  0    0    sg13_hv_nmos w=10u l=10u ng=10 as=5p ad=5p ps=21u pd=21u
-XBP1 vbp  vbn  0    0    sg13_hv_nmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
-XBP2 vbp  vbp  vddb vddb sg13_hv_pmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
-XBC1 vbpc vbn  0    0    sg13_hv_nmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
-XBC2 vbpc vbpc vddb vddb sg13_hv_pmos w=0.3u l=10u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XBC3 vbnc vbp  vddb vddb sg13_hv_pmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
-XBC4 vbnc vbnc 0    0    sg13_hv_nmos w=0.3u l=10u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-VCMS vcms 0 1.6
-RCM  vcms vcm 10k
-VEN  en  0 {vdd}
-VENB enb 0 0
+* SUPPLIES
+vdda vdda 0 {vdd}
+vrefs refs 0 3.3
+
+* BIAS, AWAKE
+iref refs iref 1u
+rref refs iref 100meg
+cref refs iref 1p
+ven en0 0 {vdd}
+venb enb0 0 0
+ren en0 en 50
+renb enb0 enb 50
+xbias vdda 0 iref en enb vbn vbnc vbp vbpc vcm ammof_bias
+cw_vbn vbn 0 150f
+cw_vbnc vbnc 0 150f
+cw_vbp vbp 0 150f
+cw_vbpc vbpc 0 150f
+cw_vcm vcm 0 150f
 
 * OTA1 UNDER TEST
-VDD1 vdd1 0 {vdd}
-VIN1 in1 vcm dc {v1dc} ac 1
-VO12 o12 0 1.6
-VO1X o1x 0 0.75
-VO1B o1b 0 0.75
-X1 vdd1 0 in1 vcm o12 o1x o1b en enb vbn vbnc vbp vbpc ammof_ota1
+* Outputs held at their operating voltages in the filter (N2 near VCM, X and the mirror diode near 0.75 V).
+vdd1 vdd1 0 {vdd}
+vin1 in1 vcm dc {v1dc} ac 1
+vo12 o12 0 1.6
+vo1x o1x 0 0.75
+vo1b o1b 0 0.75
+x1 vdd1 0 in1 vcm o12 o1x o1b en enb vbn vbnc vbp vbpc ammof_ota1
 
 * OTA2 UNDER TEST
-VDD2 vdd2 0 {vdd}
-VIN2 in2 vcm dc {v2dc} ac 1
-VO21 o21 0 1.6
-VO2L o2l 0 0.75
-X2 vdd2 0 in2 vcm o21 o2l en enb vbn vbnc vbp vbpc ammof_ota2
+vdd2 vdd2 0 {vdd}
+vin2 in2 vcm dc {v2dc} ac 1
+vo21 o21 0 1.6
+vo2l o2l 0 0.75
+x2 vdd2 0 in2 vcm o21 o2l en enb vbn vbnc vbp vbpc ammof_ota2
+
+* BIAS, POWERED DOWN
+iref3 refs iref3 1u
+rref3 refs iref3 100meg
+cref3 refs iref3 1p
+vpd en30 0 0
+vpdb enb30 0 {vdd}
+rpd en30 en3 50
+rpdb enb30 enb3 50
+xbias3 vdda 0 iref3 en3 enb3 vbn3 vbnc3 vbp3 vbpc3 vcm3 ammof_bias
 
 * POWERED-DOWN COPIES
-VDD3 vdd3 0 {vdd}
-VDD4 vdd4 0 {vdd}
-VPDP pdp 0 {vdd}
-X3 vdd3 0 pd1 vcm pd2 pdx pdx pdn pdp vbn 0 pdp pdp ammof_ota1
-X4 vdd4 0 pd2 vcm pd1 pdx pdn pdp vbn 0 pdp pdp ammof_ota2
-VPD1 pd1 0 1.6
-VPD2 pd2 0 1.6
-VPDX pdx 0 0.75
-VPDN pdn 0 0
+vdd3 vdd3 0 {vdd}
+vdd4 vdd4 0 {vdd}
+x3 vdd3 0 vcm3 vcm3 p2 px pb en3 enb3 vbn3 vbnc3 vbp3 vbpc3 ammof_ota1
+x4 vdd4 0 vcm3 vcm3 p1 pl en3 enb3 vbn3 vbnc3 vbp3 vbpc3 ammof_ota2
+vp2 p2 0 1.6
+vp1 p1 0 1.6
+vpx px 0 0.75
+vpb pb 0 0.75
+vpl pl 0 0.75
 
 .param v1dc=0 v2dc=0
 .options method=gear reltol=1e-4
@@ -48,6 +62,12 @@ VPDN pdn 0 0
 .control
 set num_threads=1
 set noaskquit
+
+* OPERATING POINT
+op
+print v(vbn) v(vbnc) v(vbp) v(vbpc) v(vcm) v(iref)
+let vcm_v = v(vcm)
+echo "vcm_v = $&vcm_v"
 
 * GM AT LOW FREQUENCY
 ac lin 1 100 100

@@ -1,0 +1,36 @@
+Ammof whole macro with its sequencer at the lowest IREF trim, Q = 0.707 code, 20 uA with a 20 % pilot at 100 kHz
+.param ipd_dc=20u pil_amp=4u fpil=100k pil_start=0 pil_stop=1 iref_trim=0.8u
+.param pd_fall=2u pd_rise=1 f0_0=1 f0_1=0 q_0=0 q_1=0
+.csparam ipd_a={ipd_dc}
+.csparam pilot_a={pil_amp}
+.csparam pilot_hz={fpil}
+.csparam iref_a={iref_trim}
+.include $ROOT/bench/fixture.inc
+.include $ROOT/spice/ammof.spice
+.include $ROOT/spice/ammof_analog.spice
+.include $ROOT/bench/sequenced.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* IREF TRIM
+* The fixture's source is set here, so that every other part of the func bench's fixture stays as it is.
+alter @iref[dc] = iref_a
+let iref_set_a = @iref[dc]
+echo "iref_a = $&iref_set_a"
+
+* FIGURES THE FUNC MEASUREMENT READS
+* The low-pass offset is taken as its nominal 1 uA, as in the func bench, although it scales with IREF.
+echo "pilot_hz = $&pilot_hz"
+echo "pilot_a = $&pilot_a"
+echo "ipd_a = $&ipd_a"
+echo "lp_offset_a = 1e-6"
+
+save i(vibp) i(vilp) v(ready) v(vddd)
+tran 20n 120u 0 20n
+meas tran vddd_v find v(vddd) at=1u
+wrdata func.txt i(vibp) i(vilp) v(ready)
+.endc
+.end

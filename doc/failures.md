@@ -57,3 +57,15 @@ and 780 kOhm), so the diodes answer late and their copies lead. f0 now moves 1.8
 (4.1 % at tt) and stays within 94 to 114 kHz. The lead is fixed while the lag follows gm, so the remaining
 delay spreads from 25 ns (slow) to 123 ns (fast), and the MO-CCCA response peaks by 8 to 11 dB at a few MHz.
 A faster MO-CCCA is the better cure and is still to be done.
+
+## OTA bench reached its DC sweeps through the transient fallback
+
+The OTA block bench biased both OTAs from stand-in copies of the bias with an ideal IREF. Its two DC sweeps
+found no operating point by gmin or source stepping and ran from ngspice's transient fallback, so the swing
+figures rested on a point that may not have settled. The stand-in copies also gave Gm figures that were not
+those of the macro.
+
+Fix: the bench now runs on ammof_bias fed from the IREF fixture (1 uA with 100 MOhm and 1 pF), with a second,
+powered-down ammof_bias for the power-down copies. Every analysis now reaches its operating point by gmin
+stepping at tt, slow and fast, with the OTA2 sweep still starting at full swing. Gm2/Gm1 moved from 0.971
+to 0.968 at slow and from 1.027 to 1.018 at fast.
