@@ -69,3 +69,16 @@ Fix: the bench now runs on ammof_bias fed from the IREF fixture (1 uA with 100 M
 powered-down ammof_bias for the power-down copies. Every analysis now reaches its operating point by gmin
 stepping at tt, slow and fast, with the OTA2 sweep still starting at full swing. Gm2/Gm1 moved from 0.971
 to 0.968 at slow and from 1.027 to 1.018 at fast.
+
+## Block rows missed at the crossings
+
+The first crossing run (doc/crossings.md) met every row at three crossings and missed three rows at the other
+two. Each is listed there and none has been mended yet.
+
+- Gm2/Gm1 reads 0.958 at ss, 3.6 V, 0 C, just under its 0.96 bound. It reads 0.968 at ss, 3.0 V, 0 C, so the
+  higher supply lowers the ratio by about 1 %. OTA1, which runs in moderate inversion, gains more Gm in the
+  cold than OTA2.
+- VCM settles in 6.28 us at ss, 0 C with bcs passives, against 6 us. The wake-up pull-up overshoots the
+  final VCM by about 35 mV, and the 0.3 uA idle sink then takes some 4 us to pull it back within 5 mV.
+- The VCM step when the integrator reset opens reads 3.15 mV at ff, 3.6 V, 70 C with wcs passives, against
+  3 mV.
