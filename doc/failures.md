@@ -108,3 +108,30 @@ output mirrors do not: their sum enters i_x, and K carries it to node 1 and the 
 L = 2 um (0.8 um2) that sum is about 30 nA at filter level. Doubling the sum mirrors of the MO-CCCA gave only
 500 nA; OTA1's mirrors at L = 3 um gave 417 nA but left the damping loop's magnitude at 200 kHz at -2.6 % at
 fast, too close to its 3 % budget. We kept L = 2 um and the goal stays missed.
+
+A faster MO-CCCA is the better cure and is still to be done.
+
+## OTA bench reached its DC sweeps through the transient fallback
+
+The OTA block bench biased both OTAs from stand-in copies of the bias with an ideal IREF. Its two DC sweeps
+found no operating point by gmin or source stepping and ran from ngspice's transient fallback, so the swing
+figures rested on a point that may not have settled. The stand-in copies also gave Gm figures that were not
+those of the macro.
+
+Fix: the bench now runs on ammof_bias fed from the IREF fixture (1 uA with 100 MOhm and 1 pF), with a second,
+powered-down ammof_bias for the power-down copies. Every analysis now reaches its operating point by gmin
+stepping at tt, slow and fast, with the OTA2 sweep still starting at full swing. Gm2/Gm1 moved from 0.971
+to 0.968 at slow and from 1.027 to 1.018 at fast.
+
+## Block rows missed at the crossings
+
+The first crossing run (doc/crossings.md) met every row at three crossings and missed three rows at the other
+two. Each is listed there and none has been mended yet.
+
+- Gm2/Gm1 reads 0.958 at ss, 3.6 V, 0 C, just under its 0.96 bound. It reads 0.968 at ss, 3.0 V, 0 C, so the
+  higher supply lowers the ratio by about 1 %. OTA1, which runs in moderate inversion, gains more Gm in the
+  cold than OTA2.
+- VCM settles in 6.28 us at ss, 0 C with bcs passives, against 6 us. The wake-up pull-up overshoots the
+  final VCM by about 35 mV, and the 0.3 uA idle sink then takes some 4 us to pull it back within 5 mV.
+- The VCM step when the integrator reset opens reads 3.15 mV at ff, 3.6 V, 70 C with wcs passives, against
+  3 mV.
