@@ -9,9 +9,9 @@ CORNER   ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq test pytest signoff demo sim plots clean
+.PHONY: all venv seq layout layout-plot test pytest signoff demo sim plots clean
 
-all: seq
+all: seq layout
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.done
@@ -37,6 +37,18 @@ build/seq/ammof_seq.vvp: sim/ammof_seq_cosim.v build/seq/ammof_seq_flat.v
 	iverilog -o $@ $^
 build/seq/ammof_seq_cosim.spice: build/seq/ammof_seq.vvp scripts/seq_cosim_spice.py
 	python3 scripts/seq_cosim_spice.py $< $@
+
+# MO-CCCA CORE LAYOUT
+# The kit's PCells need KLayout's own Python, which the virtual environment does not hold.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+layout: build/layout/ammof_mocca_core.gds
+build/layout/ammof_mocca_core.gds: scripts/layout_mocca_core.py scripts/layout_rules.py spice/ammof_mocca_core.spice
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) scripts/layout_mocca_core.py $@ \
+	    > build/layout/ammof_mocca_core.rules.txt || { rm -f $@; exit 1; }
+	cat build/layout/ammof_mocca_core.rules.txt
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/ammof_mocca_core.gds doc/mocca_core_layout.png
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

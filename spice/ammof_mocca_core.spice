@@ -92,13 +92,4 @@ xsppa PA EN VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 xsna SA ENB VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 xsnb SB ENB VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 
-* WIRE LOADS
-cwa A VSS 20f
-cwb B VSS 20f
-cw1 P1 VSS 10f
-cw2 P2 VSS 20f
-cwsa SA VSS 20f
-cwsb SB VSS 20f
-cwpa PA VSS 20f
-cwn N1 VSS 30f
 .ends ammof_mocca_core
