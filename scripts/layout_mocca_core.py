@@ -21,8 +21,8 @@ TEXT = {M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 # PITCHES (um)
 GAP = 1.0             # active to active inside a row
 ISLAND_GAP = 3.5      # between PMOS in wells of their own (NW.b1 1.8 um plus both 0.62 um margins)
-TRACK = 0.7           # channel track pitch, 0.3 um Metal3 lines
-SPINE = 0.8           # Metal4 spine pitch, 0.3 um lines
+TRACK = 0.9           # channel track pitch, 0.3 um Metal3 lines
+SPINE = 1.0           # Metal4 spine pitch, 0.3 um lines
 TIE_DROP = 1.4        # row base to the top of its tie strip
 
 # DEVICES FROM THE SCHEMATIC
@@ -56,33 +56,35 @@ def centroid_row(index, ref, out, ref_cascode, out_cascode, dummy_size):
 ROWS = [
     dict(kind="n", devices=["xmi1b", "xmi1a", "xmic1", "xmi2b", "xmi2a", "xmic2"],
          tracks=[["is1", "ia1", "is2", "ia2"], ["VBN"], ["VBNC"], ["P2"]]),
-    dict(kind="n", devices=["xmi3b", "xmi3a", "xmic3", "xmi4b", "xmi4a", "xmic4", "xmih4", "xsna", "xsnb"],
-         tracks=[["is3", "ia3", "is4", "ia4", "ih4"], ["VBN"], ["VBNC"], ["P2"], ["IAHI"], ["ENB"], ["SA"], ["SB"]]),
-    dict(kind="n", devices=["/xmdac1", "/xmda1", "xmqa1", "xmqac1", "/xmdac2", "/xmda2", "xmqa2", "xmqac2", "xmsq2",
-                            "/xmdac3", "/xmda3", "xmqa3", "xmqac3", "xmsq3"],
-         tracks=[["da1", "qa1", "da2", "qa2", "sq2", "da3", "qa3", "sq3"], ["SA"], ["VBNC"], ["PA"], ["NTHIRDB"]]),
-    dict(kind="n", devices=centroid_row(1, "xmdb", "xmob", "xmdbc", "xmobc", (0.4, 5.3)),
-         tracks=[["db1"], ["ob1"], ["SB"], ["VBNC"], ["N1"]]),
-    dict(kind="n", devices=centroid_row(2, "xmdb", "xmob", "xmdbc", "xmobc", (0.4, 5.3)) + ["xmosb2"],
-         tracks=[["db2", "sb2"], ["ob2"], ["SB"], ["VBNC"], ["N1"], ["NTHIRDB"]]),
-    dict(kind="n", devices=centroid_row(3, "xmdb", "xmob", "xmdbc", "xmobc", (0.4, 5.3)) + ["xmosb3"],
-         tracks=[["db3", "sb3"], ["ob3"], ["SB"], ["VBNC"], ["N1"], ["NTHIRDB"]]),
-    dict(kind="p", devices=centroid_row(1, "xmpa", "xmoa", "xmpac", "xmoac", (0.8, 2.65)) + ["xspa", "xspb"],
-         tracks=[["pa1"], ["oa1"], ["PA"], ["VBPC"], ["N1"], ["EN"], ["A"], ["B"]]),
-    dict(kind="p", devices=centroid_row(2, "xmpa", "xmoa", "xmpac", "xmoac", (0.8, 2.65)) + ["xsp1", "xsp2"],
-         tracks=[["pa2"], ["oa2"], ["PA"], ["VBPC"], ["N1"], ["EN"], ["P1"], ["P2"]]),
-    dict(kind="p", devices=centroid_row(3, "xmpa", "xmoa", "xmpac", "xmoac", (0.8, 2.65)) + ["xsppa"],
-         tracks=[["pa3"], ["oa3"], ["PA"], ["VBPC"], ["N1"], ["EN"]]),
-    dict(kind="p", devices=["xms1", "xmaa", "xmac", "xmba", "xmbc"],
-         tracks=[["P1"], ["A"], ["SA"], ["B"], ["SB"]]),
+    dict(kind="n", devices=["xmi3b", "xmi3a", "xmic3", "xmi4b", "xmi4a", "xmic4", "xmih4"],
+         tracks=[["is3", "ia3", "is4", "ia4", "ih4"], ["VBN"], ["VBNC"], ["P2"], ["IAHI"]]),
     dict(kind="p", island=True, devices=["xms2", "xmab", "xmbb"],
          tracks=[["P1"], ["P2"], ["A"], ["SA"], ["B"], ["SB"]]),
+    dict(kind="p", devices=["xsp2", "xsp1", "xms1", "xspa", "xmaa", "xmac", "xmbc", "xmba", "xspb"],
+         tracks=[["P2"], ["EN"], ["P1"], ["A"], ["SA"], ["SB"], ["B"]]),
+    dict(kind="n", devices=["xsnb", *centroid_row(1, "xmdb", "xmob", "xmdbc", "xmobc", (0.4, 5.3))],
+         tracks=[["db1"], ["ob1"], ["ENB"], ["SB"], ["VBNC"], ["N1"]]),
+    dict(kind="n", devices=[*centroid_row(2, "xmdb", "xmob", "xmdbc", "xmobc", (0.4, 5.3)), "xmosb2"],
+         tracks=[["db2", "sb2"], ["ob2"], ["SB"], ["VBNC"], ["N1"], ["NTHIRDB"]]),
+    dict(kind="n", devices=[*centroid_row(3, "xmdb", "xmob", "xmdbc", "xmobc", (0.4, 5.3)), "xmosb3"],
+         tracks=[["db3", "sb3"], ["ob3"], ["SB"], ["VBNC"], ["N1"], ["NTHIRDB"]]),
+    dict(kind="n", devices=["xsna", "/xmdac1", "/xmda1", "xmqa1", "xmqac1", "/xmdac2", "/xmda2", "xmqa2", "xmqac2",
+                            "xmsq2", "/xmdac3", "/xmda3", "xmqa3", "xmqac3", "xmsq3"],
+         tracks=[["da1", "qa1", "da2", "qa2", "sq2", "da3", "qa3", "sq3"], ["ENB"], ["SA"], ["VBNC"], ["PA"],
+                 ["NTHIRDB"]]),
+    dict(kind="p", devices=[*centroid_row(1, "xmpa", "xmoa", "xmpac", "xmoac", (0.8, 2.65)), "xsppa"],
+         tracks=[["pa1"], ["oa1"], ["PA"], ["VBPC"], ["N1"], ["EN"]]),
+    dict(kind="p", devices=centroid_row(2, "xmpa", "xmoa", "xmpac", "xmoac", (0.8, 2.65)),
+         tracks=[["pa2"], ["oa2"], ["PA"], ["VBPC"], ["N1"]]),
+    dict(kind="p", devices=centroid_row(3, "xmpa", "xmoa", "xmpac", "xmoac", (0.8, 2.65)),
+         tracks=[["pa3"], ["oa3"], ["PA"], ["VBPC"], ["N1"]]),
 ]
 
-SPINES = ["VBN", "VBNC", "IAHI", "ENB", "P2", "SA", "SB", "PA", "NTHIRDB", "N1", "VBPC", "EN", "A", "B", "P1",
+# Signal spines run on Metal4 left of the rows, the supply spines on wide Metal2 further left.
+SPINES = ["VBN", "IAHI", "P2", "P1", "A", "B", "SA", "SB", "EN", "ENB", "VBNC", "N1", "NTHIRDB", "PA", "VBPC",
           "IAHIB", "NTHIRD", "VBP"]
 SUPPLY = {"n": "VSS", "p": "VDDA"}
-SUPPLY_X = {"VSS": (-5.0, -3.0), "VDDA": (-8.5, -6.5)}   # wide Metal2 spines left of the rows
+SUPPLY_X = {"VSS": (-23.0, -21.0), "VDDA": (-26.5, -24.5)}
 PROBES = {"P1", "P2", "SA", "SB", "PA", "ia1"}
 
 
@@ -202,9 +204,8 @@ def main(gds):
         base = snap(top + 1.0 + TIE_DROP + 1.0 + (1.2 if index + 1 < len(ROWS) and ROWS[index + 1].get("island") else 0))
 
     # SPINES
-    width = max(x + l + 0.68 for _, _, _, x, _, _, l in placed)
     for slot, net in enumerate(SPINES):
-        spine_x[net] = snap(width + 3.0 + slot * SPINE)
+        spine_x[net] = snap(-2.0 - slot * SPINE)
 
     # TRACKS, DROPS AND VIAS
     spans = {}
@@ -215,7 +216,7 @@ def main(gds):
                 raise RuntimeError(f"row {index}: track {net} has no terminal")
             x0, x1 = min(xs) - 0.15, max(xs) + 0.15
             if net in spine_x:
-                x1 = spine_x[net] + 0.15
+                x0 = spine_x[net] - 0.15
                 sheet.via(V3, spine_x[net], y)
                 spans.setdefault(net, []).append(y)
             elif len(xs) < 2:
@@ -263,12 +264,20 @@ def entry_size(entry):
 
 
 def wells(sheet, placed):
-    """One NWell over the PMOS rows on VDDA, from their lowest tie to the top of their last devices."""
-    rows = [(index, y, w) for index, _, kind, _, y, w, _ in placed if kind == "p" and not ROWS[index].get("island")]
-    x1 = max(x + l + 0.68 for index, _, kind, x, _, _, l in placed if kind == "p" and not ROWS[index].get("island"))
-    y0 = min(y for _, y, _ in rows) - TIE_DROP - 1.5
-    y1 = max(y + w for _, y, w in rows) + 0.62
-    sheet.box(NWELL, -1.1, y0, x1 + 1.1, y1)
+    """One NWell over each run of PMOS rows on VDDA, from the lowest tie to the top of the last devices."""
+    bases = {}
+    for index, _, _, x, y, w, l in placed:
+        low, high, right = bases.get(index, (y, y + w, 0.0))
+        bases[index] = (low, max(high, y + w), max(right, x + l + 0.68))
+    group = []
+    for index, row in enumerate(ROWS + [dict(kind="n")]):
+        if row["kind"] == "p" and not row.get("island"):
+            group.append(bases[index])
+            continue
+        if group:
+            sheet.box(NWELL, -1.1, group[0][0] - TIE_DROP - 1.5, max(right for *_, right in group) + 1.1,
+                      group[-1][1] + 0.62)
+        group = []
 
 
 # OWN RULE FIGURES
