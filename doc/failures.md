@@ -57,3 +57,24 @@ and 780 kOhm), so the diodes answer late and their copies lead. f0 now moves 1.8
 (4.1 % at tt) and stays within 94 to 114 kHz. The lead is fixed while the lag follows gm, so the remaining
 delay spreads from 25 ns (slow) to 123 ns (fast), and the MO-CCCA response peaks by 8 to 11 dB at a few MHz.
 A faster MO-CCCA is the better cure and is still to be done.
+
+## MO-CCCA core wiring heavier than its wire-load estimates
+
+The first drawing of the core ran every channel track to Metal4 spines beyond the widest row. The extracted
+wiring on the inner nodes came out at 2 to 4 times the schematic's estimates: SB 79 fF, PA 71 fF, SA 67 fF and
+P2 65 fF against 20 fF, and P1 44 fF against 10 fF. At tt the MO-CCCA delay at 100 kHz rose from 97 ns to
+127 ns (mocca_k with its operating-point probes taken out), and the delivered current of the damping loop
+peaked by 3.5 dB at the Q = 3 code, against 0.06 dB on the schematic.
+
+Fix: the spines sit beside the rows, and the rows are stacked so that the rows of one net lie together (IA
+sinks, square-law cells, SB mirror, SA mirror, PA mirror), with each power-down switch in the row of the node
+it pulls. Tracks are 0.9 um apart instead of 0.7 um. The wiring fell to SB 45 fF, PA 43 fF, SA 38 fF, P2
+35 fF and P1 14 fF, the delay to 113 ns and the Q = 3 loop peak to 1.1 dB.
+
+## mocca_k reads device operating points
+
+With the core extracted, the mocca_k deck stops at its first `@n.xc.xmi1a.nsg13_hv_nmos[vds]`, because the
+extracted devices are renumbered, so every row of that bench goes unmeasured. The deck also reads
+`@n.xm.xmdc`, a device that ammof_mocca no longer has, which stops it on the schematic as well. The headroom
+rows must be taken from node voltages (ia1 is labelled in the core layout for this) or from a schematic run.
+Not fixed yet.
