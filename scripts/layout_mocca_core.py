@@ -33,7 +33,7 @@ def read_devices():
         words = line.split("$")[0].split()
         if words and re.fullmatch(r"x\w+", words[0]) and words[5].startswith("sg13_hv_"):
             size = dict(word.split("=") for word in words[6:])
-            devices[words[0]] = dict(d=words[1], g=words[2], s=words[3], b=words[4], kind=words[5][8],
+            devices[words[0]] = dict(d=words[1], g=words[2], s=words[3], b=words[4],
                                      w=float(size["w"][:-1]), l=float(size["l"][:-1]))
     return devices
 
@@ -123,8 +123,7 @@ def snap(value):
 def main(gds):
     sheet = Sheet()
     spine_x = {}
-    placed = []          # (row index, name, device, x, y)
-    taps = {}            # row index -> list of (net, x, y, kind) terminals that go up
+    placed = []          # (row, name, kind, x, y, w, l)
     base = 0.0
     channels = []
 
@@ -149,7 +148,7 @@ def main(gds):
             placed.append((index, name, row["kind"], x, base, w, l))
             xl, xg, xr = x + 0.15, snap(x + 0.34 + l / 2), x + l + 0.53
 
-            # gate contact above the channel
+            # gate contact above the device
             sheet.box(GATPOLY, x + 0.34, base + w, x + 0.34 + l, base + w + 0.62)
             sheet.square(CONT, xg, base + w + 0.40, 0.08)
             sheet.box(M1, xg - 0.145, base + w + 0.23, xg + 0.145, base + w + 0.57)
@@ -201,7 +200,7 @@ def main(gds):
             raise RuntimeError(f"row {index}: no track for {sorted(missing)}")
         channels.append((index, tracks, terminals, row))
         top = first + (len(row["tracks"]) - 1) * TRACK + 0.15
-        base = snap(top + 1.0 + TIE_DROP + 1.0 + (1.2 if index + 1 < len(ROWS) and ROWS[index + 1].get("island") else 0))
+        base = snap(top + 1.0 + TIE_DROP + 1.0)
 
     # SPINES
     for slot, net in enumerate(SPINES):
@@ -293,8 +292,9 @@ def report(sheet):
 
     wells_region = region(NWELL)
     n_plus = region(ACTIV) - region(PSD) - wells_region
-    ties = region(ACTIV) & region(PSD) - wells_region - region(GATPOLY)
-    ties = ties.interacting(region(CONT))
+    ties = ((region(ACTIV) & region(PSD)) - wells_region - region(GATPOLY)).interacting(region(CONT))
+    if n_plus.is_empty():
+        raise RuntimeError("no N+ area found outside the wells")
     print(f"LU.b: largest distance from N+ outside a well to a substrate tie = "
           f"{tie_distance(boxes(n_plus), boxes(ties)):.2f} um (rule 20 um)")
 
