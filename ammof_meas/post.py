@@ -10,6 +10,9 @@ from . import signals
 from .wrdata import MeasurementError, column, read
 
 Q_CODES = ("0707", "1", "3")
+READY_SLACK_S = 2e-6     # envelope within 5 % one pilot period and this much after READY
+GLITCH_WINDOW_S = 2e-6
+TURN_ON_S = 0.5e-6       # band-pass output settled this long after READY
 
 
 def logged(folder, name):
@@ -68,17 +71,39 @@ def ringdown(folder):
 def wake(folder):
     data = read(Path(folder) / "wake.txt")
     time = column(data, "time")
+    bp = column(data, "i(vibp)")
+    lp = column(data, "i(vilp)")
     pilot = logged(folder, "pilot_hz")
     release = logged(folder, "release_s")
     vddd = logged(folder, "vddd_v")
     ready = ready_time(time, column(data, "v(ready)"), vddd / 2)
-    settle, _ = signals.settle_time(time, column(data, "i(vibp)"), pilot, release, time[-1])
+
+    # envelope on a 0.5 us grid at every pilot frequency
+    steps = max(10, int(round(2e6 / pilot)))
+    settle, settled = signals.settle_time(time, bp, pilot, release, time[-1], steps_per_period=steps)
     early = (time >= release) & (time <= ready)
     if not np.any(early):
         raise MeasurementError("no samples between release and READY")
-    outputs = np.maximum(np.abs(column(data, "i(vibp)")[early]), np.abs(column(data, "i(vilp)")[early]))
-    return [("t_wake_us", settle * 1e6), ("t_ready_us", (ready - release) * 1e6),
-            ("iout_early_na", float(np.max(outputs)) * 1e9)]
+    outputs = np.maximum(np.abs(bp[early]), np.abs(lp[early]))
+    margin = ready - release + 1 / pilot + READY_SLACK_S - settle
+
+    # ringing left at READY, for retuning the settle table
+    _, amplitudes = signals.envelope(time, bp, pilot, ready + TURN_ON_S, time[-1], steps)
+    ringing = 100 * float(np.max(np.abs(amplitudes / settled - 1)))
+    figures = [("t_wake_us", settle * 1e6), ("t_ready_us", (ready - release) * 1e6),
+               ("iout_early_na", float(np.max(outputs)) * 1e9), ("ready_margin_us", margin * 1e6),
+               ("ring_pct", ringing)]
+
+    # outputs against their settled waveform over the last whole periods
+    periods = min(4, int(np.floor((time[-1] - ready) * pilot)) - 2)
+    if periods < 2:
+        raise MeasurementError("fewer than four pilot periods after READY")
+    start = time[-1] - periods / pilot
+    for name, output in (("lp", lp), ("bp", bp)):
+        final = signals.settled_waveform(time, output, pilot, start, periods)
+        figures.append((f"{name}_on_us", signals.turn_on_time(time, output, final, ready) * 1e6))
+        figures.append((f"{name}_glitch_na", signals.glitch(time, output, final, ready, GLITCH_WINDOW_S) * 1e9))
+    return figures
 
 
 def func(folder):

@@ -83,10 +83,15 @@ def thd_percent(time, signal, frequency, start, periods, harmonics=5):
 
 
 def _detrended_amplitude(time, signal, frequency, start):
-    """Tone amplitude over one period from start, fitted together with an offset and a straight-line trend."""
+    """Tone amplitude over one period from start, fitted together with an offset and a straight-line trend.
+
+    The second harmonic is fitted too, because over one period it is not orthogonal to the trend and would
+    otherwise leak into the tone with the window's phase.
+    """
     grid, values = uniform(time, signal, start, start + 1 / frequency, 256 * frequency)
     phase = 2 * np.pi * frequency * (grid - start)
-    basis = np.column_stack([np.ones_like(grid), phase, np.cos(phase), np.sin(phase)])
+    basis = np.column_stack([np.ones_like(grid), phase, np.cos(phase), np.sin(phase),
+                             np.cos(2 * phase), np.sin(2 * phase)])
     coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
     return float(np.hypot(coefficients[2], coefficients[3]))
 
@@ -124,6 +129,62 @@ def settle_time(time, signal, frequency, start, stop, tolerance=0.05, final_peri
     if not len(outside):
         return ends[0] - start, settled
     return ends[outside[-1] + 1] - start, settled
+
+
+def settled_waveform(time, signal, frequency, start, periods, max_residual=0.02):
+    """DC and tone fitted over whole periods from start, as a function of time.
+
+    The fit must leave an rms residual below max_residual of the DC, or the output was still moving.
+    """
+    grid, values = uniform(time, signal, start, start + periods / frequency, 256 * frequency)
+    phase = 2 * np.pi * frequency * (grid - start)
+    dc = float(np.mean(values))
+    amplitude = 2 * np.mean(values * np.exp(-1j * phase))
+    if dc <= 0:
+        raise MeasurementError("output carries no current into the pin at the end of the run")
+    residual = values - dc - np.real(amplitude * np.exp(1j * phase))
+    if np.sqrt(np.mean(residual ** 2)) > max_residual * dc:
+        raise MeasurementError("output still moving at the end of the run")
+
+    def final(at):
+        return dc + np.real(amplitude * np.exp(2j * np.pi * frequency * (np.asarray(at) - start)))
+
+    final.dc = dc
+    return final
+
+
+def turn_on_time(time, signal, final, ready, tolerance=0.05):
+    """Time from ready until the output stays within tolerance of its final DC around the final waveform."""
+    time = _check_scale(time, "time")
+    after = time >= ready
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError("no samples after READY")
+    times = time[after]
+    deviation = np.abs(np.asarray(signal)[after] - final(times))
+    outside = np.nonzero(deviation > tolerance * final.dc)[0]
+    if not len(outside):
+        return 0.0
+    if outside[-1] == len(times) - 1:
+        raise MeasurementError("output is not within tolerance at the end of the run")
+    return float(times[outside[-1] + 1] - ready)
+
+
+def glitch(time, signal, final, ready, window, average=20e-9):
+    """Largest excursion above the final waveform, or of reversed current, from ready over the window.
+
+    The output is first averaged over a sliding window of average seconds, so that a spike of one or two
+    simulator steps at a logic edge, which carries almost no charge, does not count.
+    """
+    points = int(round(average / 1e-9))
+    if points < 1:
+        raise MeasurementError("glitch average shorter than the 1 ns grid")
+    grid, values = uniform(time, signal, ready - average, ready + window, 1e9)
+    smooth = np.convolve(values, np.ones(points) / points, mode="valid")
+    centres = grid[points - 1:] - (points - 1) * 0.5e-9
+    keep = centres >= ready
+    excess = float(np.max(smooth[keep] - final(centres[keep])))
+    reverse = float(np.max(-smooth[keep]))
+    return max(excess, reverse, 0.0)
 
 
 def ringdown_percent(time, signal, frequency, stop_time, delay):

@@ -1,4 +1,4 @@
-Ammof low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, Q = 0.707 code
+Ammof low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, and offset, Q = 0.707 code
 .param ipd_dc=8u pil_amp=0 fpil=100k pil_start=0 pil_stop=0
 .param c_en=1 c_rst=0 c_oen=1 c_b1=1 c_b2=0 c_ia=0 c_nt=0
 .include $ROOT/bench/fixture.inc
@@ -8,11 +8,14 @@ Ammof low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, Q
 .control
 set num_threads=1
 save i(vilp)
-dc ipdc 8u 12u 4u
-let low = i(vilp)[0]
-let high = i(vilp)[1]
+dc ipdc 0 12u 4u
+
+* The offset is the output with no photocurrent, so that the gain error does not enter it.
+let zero = i(vilp)[0]
+let low = i(vilp)[2]
+let high = i(vilp)[3]
 let gain = (high - low)/4u
-let offset = (low - 0.2*8u - 1u)*1e9
+let offset = (zero - 1u)*1e9
 echo "gain = $&gain"
 echo "lp_offset_na = $&offset"
 .endc

@@ -8,15 +8,15 @@ Ammof active VDDA current after READY at every Q code, 10 uA, sequencer running
 * Three wake-ups in one run, because the Q code is only taken at wake-up. Codes change while PD is high.
 vclk clks 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
 rclk clks clk 50
-vpd pds 0 pwl(0 {vddd} 2u {vddd} 2.002u 0 50u 0 50.002u {vddd} 52u {vddd} 52.002u 0 100u 0 100.002u {vddd} 102u {vddd} 102.002u 0)
+vpd pds 0 pwl(0 {vddd} 2u {vddd} 2.002u 0 40u 0 40.002u {vddd} 42u {vddd} 42.002u 0 86u 0 86.002u {vddd} 88u {vddd} 88.002u 0)
 rpd pds pd 50
 vf00 f00s 0 {vddd}
 rf00 f00s f0_0 50
 vf01 f01s 0 0
 rf01 f01s f0_1 50
-vq0 q0s 0 pwl(0 0 51u 0 51.002u {vddd} 101u {vddd} 101.002u 0)
+vq0 q0s 0 pwl(0 0 41u 0 41.002u {vddd} 87u {vddd} 87.002u 0)
 rq0 q0s q_0 50
-vq1 q1s 0 pwl(0 0 101u 0 101.002u {vddd})
+vq1 q1s 0 pwl(0 0 87u 0 87.002u {vddd})
 rq1 q1s q_1 50
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ammof_seq.vvp"]
 xdut vdda vddd 0 ipd iref ilp ibp clk pd f0_0 f0_1 q_0 q_1 ready ammof
@@ -24,16 +24,16 @@ xdut vdda vddd 0 ipd iref ilp ibp clk pd f0_0 f0_1 q_0 q_1 ready ammof
 .control
 set num_threads=1
 save i(vdda) v(ready)
-tran 20n 150u 0 20n
+tran 20n 155u 0 20n
 
 * Q = 0.707, 1 and 3
 meas tran ready_0707 when v(ready)=0.5 rise=1
 meas tran ready_1 when v(ready)=0.5 rise=2
 meas tran ready_3 when v(ready)=0.5 rise=3
-meas tran idd_0707 avg i(vdda) from=44u to=50u
-meas tran idd_1 avg i(vdda) from=94u to=100u
-meas tran idd_3 avg i(vdda) from=144u to=150u
-let late = max(max(ready_0707 - 44u, ready_1 - 94u), ready_3 - 144u)
+meas tran idd_0707 avg i(vdda) from=34u to=40u
+meas tran idd_1 avg i(vdda) from=80u to=86u
+meas tran idd_3 avg i(vdda) from=149u to=155u
+let late = max(max(ready_0707 - 34u, ready_1 - 80u), ready_3 - 149u)
 if late > 0
   echo "supply: READY rose after a measuring window opened"
   quit 1

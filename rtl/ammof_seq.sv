@@ -14,8 +14,22 @@ module ammof_seq (
     output logic       n_third    // output mirrors 1/3
 );
 
-    localparam int BIAS_CLOCKS   = 8;
-    localparam int SETTLE_CLOCKS = 24;
+    localparam int BIAS_CLOCKS = 8;
+    localparam int COUNT_BITS  = 7;
+
+    // SETTLE LENGTH TABLE
+    // Clocks of SETTLE for each f0 and Q code, set from wake runs at the slow corner, where f0 is lowest. The
+    // wake benches print ready_margin_us and ring_pct (band-pass ringing left at READY), so a move of f0 or Q
+    // that needs a retune shows there first.
+    localparam int SETTLE_50K_Q0707  = 27;
+    localparam int SETTLE_50K_Q1     = 39;
+    localparam int SETTLE_50K_Q3     = 86;
+    localparam int SETTLE_100K_Q0707 = 14;
+    localparam int SETTLE_100K_Q1    = 20;
+    localparam int SETTLE_100K_Q3    = 43;
+    localparam int SETTLE_200K_Q0707 = 8;
+    localparam int SETTLE_200K_Q1    = 10;
+    localparam int SETTLE_200K_Q3    = 22;
 
     typedef enum logic [1:0] {
         OFF,
@@ -23,6 +37,10 @@ module ammof_seq (
         SETTLE,
         RUN
     } state_t;
+
+    state_t                state;
+    logic [COUNT_BITS-1:0] count;
+    logic [1:0]            f0_code, q_code;   // held from SETTLE on
 
     // SYNCHRONISERS
     logic [1:0] pd_sync;
@@ -49,10 +67,24 @@ module ammof_seq (
         end
     end
 
-    // PHASE COUNTER
-    state_t     state;
-    logic [4:0] count;
+    // SETTLE LENGTH OF THE HELD CODES
+    function automatic logic [COUNT_BITS-1:0] settle_last(input logic [1:0] f0_sel, input logic [1:0] q_sel);
+        int clocks;
+        casez ({f0_sel, q_sel})
+            4'b00_00: clocks = SETTLE_50K_Q0707;
+            4'b00_01: clocks = SETTLE_50K_Q1;
+            4'b00_1?: clocks = SETTLE_50K_Q3;
+            4'b01_00: clocks = SETTLE_100K_Q0707;
+            4'b01_01: clocks = SETTLE_100K_Q1;
+            4'b01_1?: clocks = SETTLE_100K_Q3;
+            4'b1?_00: clocks = SETTLE_200K_Q0707;
+            4'b1?_01: clocks = SETTLE_200K_Q1;
+            default:  clocks = SETTLE_200K_Q3;
+        endcase
+        return COUNT_BITS'(clocks - 1);
+    endfunction
 
+    // PHASE COUNTER
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             state <= OFF;
@@ -66,19 +98,19 @@ module ammof_seq (
                     end
                 end
                 BIAS: begin
-                    if (count == 5'(BIAS_CLOCKS - 1)) begin
+                    if (count == COUNT_BITS'(BIAS_CLOCKS - 1)) begin
                         state <= SETTLE;
                         count <= '0;
                     end else begin
-                        count <= count + 5'd1;
+                        count <= count + 1'b1;
                     end
                 end
                 SETTLE: begin
-                    if (count == 5'(SETTLE_CLOCKS - 1)) begin
+                    if (count == settle_last(f0_code, q_code)) begin
                         state <= RUN;
                         count <= '0;
                     end else begin
-                        count <= count + 5'd1;
+                        count <= count + 1'b1;
                     end
                 end
                 default: state <= RUN;
@@ -89,8 +121,6 @@ module ammof_seq (
     // CODE REGISTERS
     // Codes follow two equal synchronised samples only while the integrators are held in reset, and are
     // frozen from SETTLE on, so the gain never steps while READY is high. A new code needs a power-down cycle.
-    logic [1:0] f0_code, q_code;
-
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             f0_code <= 2'b00;

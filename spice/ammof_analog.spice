@@ -24,8 +24,8 @@ xcap  VDDA VSS N1 N2 VCM RST RSTB B1 B1B B2 B2B ammof_capbank
 
 * OUTPUT MIRRORS
 * The low-pass mirror takes one offset unit and parks the other on VDDA, where it carries no current.
-xlpo VDDA VSS LPO ILP OEN OENB VBP VBPC LPO VDDA ammof_outmirror
-xbpo VDDA VSS BPO IBP OEN OENB VBP VBPC BPO BPO ammof_outmirror_bp
+xlpo VDDA VSS LPO ILP OENB ENB VBP VBPC LPO VDDA ammof_outmirror
+xbpo VDDA VSS BPO IBP OENB ENB VBP VBPC BPO BPO ammof_outmirror_bp
 
 * WIRE LOADS
 * Estimated from the floorplan (about 0.1 fF/um) until the macro is drawn.

@@ -86,3 +86,65 @@ def test_func_without_ready_fails(tmp_path):
     (tmp_path / "run.log").write_text("pilot_hz = 1e5\npilot_a = 1e-6\nipd_a = 1e-5\nlp_offset_a = 1e-6\nvddd_v = 1.2\n")
     with pytest.raises(MeasurementError):
         post.func(tmp_path)
+
+
+def write_wake(folder, ready_at=36.5e-6, bp_bump=0.0, bp_leak=0.0, invert_ready=False):
+    pilot = 100e3
+    time = np.arange(0, 110e-6 + 1e-9, 20e-9)
+    on = time >= ready_at + 30e-9
+    since = np.where(on, time - ready_at - 30e-9, 0.0)
+    bp = np.where(on, (2e-6 + 0.4e-6 * np.sin(2 * np.pi * pilot * time)) * (1 - np.exp(-since / 0.1e-6)), bp_leak)
+    lp = np.where(on, (2.4e-6 + 0.2e-6 * np.cos(2 * np.pi * pilot * time)) * (1 - np.exp(-since / 0.4e-6)), 0.0)
+    bp = bp + bp_bump * np.exp(-0.5 * ((time - ready_at - 1e-6) / 0.1e-6) ** 2)
+    ready = np.where(time >= ready_at, 1.2, 0.0)
+    if invert_ready:
+        ready = 1.2 - ready
+    rows = [" time i(vibp) i(vilp) v(ready)"]
+    rows += [f" {t:.9e} {b:.9e} {l:.9e} {r:.9e}" for t, b, l, r in zip(time, bp, lp, ready)]
+    (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text("pilot_hz = 100000\nrelease_s = 5e-6\nvddd_v = 1.2\n")
+
+
+def test_wake_figures(tmp_path):
+    write_wake(tmp_path, bp_bump=80e-9, bp_leak=3e-9)
+    named = dict(post.wake(tmp_path))
+    assert named["t_ready_us"] == pytest.approx(31.5, abs=0.03)
+    assert named["iout_early_na"] == pytest.approx(3, rel=0.01)
+    # the first clean envelope window ends one period after READY, on a 0.5 us grid
+    assert 10 - 1e-6 <= named["t_wake_us"] - named["t_ready_us"] <= 10.5 + 1e-6
+    assert named["ready_margin_us"] == pytest.approx(named["t_ready_us"] + 12 - named["t_wake_us"])
+    assert 0 < named["ready_margin_us"] <= 2
+    assert named["ring_pct"] < 1
+    assert named["lp_on_us"] == pytest.approx(0.03 + 0.4 * np.log(20), rel=0.05)
+    assert named["bp_on_us"] == pytest.approx(0.03 + 0.1 * np.log(20), rel=0.1)
+    assert named["bp_glitch_na"] == pytest.approx(80, rel=0.1)
+    assert named["lp_glitch_na"] < 1
+
+
+def test_wake_late_envelope_gives_negative_margin(tmp_path):
+    write_wake(tmp_path)
+    data = wrdata.read(tmp_path / "wake.txt")
+    time = data["time"]
+    ringing = 1 + np.exp(-np.clip(time - 36.5e-6, 0, None) / 5e-6)
+    bp = 2e-6 + (data["i(vibp)"] - 2e-6) * np.where(time > 36.6e-6, ringing, 1.0)
+    rows = [" time i(vibp) i(vilp) v(ready)"]
+    rows += [f" {t:.9e} {b:.9e} {l:.9e} {r:.9e}"
+             for t, b, l, r in zip(time, bp, data["i(vilp)"], data["v(ready)"])]
+    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+    named = dict(post.wake(tmp_path))
+    # an envelope 100 % high at READY with a 5 us time constant, about 39 % over the first window
+    assert named["ready_margin_us"] < -5
+    assert named["ring_pct"] == pytest.approx(39, abs=5)
+
+
+def test_wake_with_inverted_ready_fails(tmp_path):
+    write_wake(tmp_path, invert_ready=True)
+    with pytest.raises(MeasurementError):
+        post.wake(tmp_path)
+
+
+def test_wake_without_release_time_fails(tmp_path):
+    write_wake(tmp_path)
+    (tmp_path / "run.log").write_text("pilot_hz = 100000\nvddd_v = 1.2\n")
+    with pytest.raises(MeasurementError):
+        post.wake(tmp_path)

@@ -98,6 +98,15 @@ def test_settle_time_scales_with_tau():
     assert long > short + 15e-6
 
 
+def test_envelope_is_flat_with_a_second_harmonic():
+    time = np.linspace(0, 60e-6, 60001)
+    phase = 2 * np.pi * 200e3 * time
+    wave = 2e-6 + 35e-9 * np.sin(phase) + 0.8e-9 * np.sin(2 * phase + 1.0)
+    _, amplitudes = signals.envelope(time, wave, 200e3, 0.0, time[-1])
+    assert np.ptp(amplitudes) / np.mean(amplitudes) < 0.002
+    assert np.mean(amplitudes) == pytest.approx(35e-9, rel=0.002)
+
+
 def test_unsettled_run_fails():
     time, wave = rising_tone(100e-6)
     with pytest.raises(MeasurementError):
@@ -129,3 +138,90 @@ def test_worst_error_in_either_order(measured):
 def test_worst_error_rejects_mismatched_lists():
     with pytest.raises(MeasurementError):
         signals.worst_relative_error([0.2], [0.2, 0.2])
+
+
+# OUTPUT TURN-ON
+def output(time, ready, tau=0.4e-6, dc=2e-6, tone=0.4e-6, frequency=100e3):
+    final = dc + tone * np.sin(2 * np.pi * frequency * time)
+    rise = np.where(time >= ready, 1 - np.exp(-(time - ready) / tau), 0.0)
+    return final * rise
+
+
+def bump(time, at, height, width=200e-9):
+    return height * np.exp(-0.5 * ((time - at) / (width / 2)) ** 2)
+
+
+TIME = np.linspace(0, 100e-6, 200001)
+READY = 30e-6
+
+
+def final_of(wave, frequency=100e3):
+    return signals.settled_waveform(TIME, wave, frequency, 60e-6, 4)
+
+
+def test_settled_waveform_of_known_tone():
+    wave = 1.5e-6 + 0.3e-6 * np.cos(2 * np.pi * 100e3 * TIME + 0.7)
+    final = final_of(wave)
+    assert final.dc == pytest.approx(1.5e-6, rel=1e-3)
+    check = np.array([35e-6, 41.3e-6, 77.7e-6])
+    assert final(check) == pytest.approx(1.5e-6 + 0.3e-6 * np.cos(2 * np.pi * 100e3 * check + 0.7), abs=2e-9)
+
+
+@pytest.mark.parametrize("wave", [
+    -(2e-6 + 0.4e-6 * np.sin(2 * np.pi * 100e3 * TIME)),   # current out of the pin
+    2e-6 * TIME / TIME[-1],                                  # still ramping
+])
+def test_settled_waveform_rejects_wrong_sign_or_moving_output(wave):
+    with pytest.raises(MeasurementError):
+        final_of(wave)
+
+
+@pytest.mark.parametrize("tau", [0.4e-6, 1e-6])
+def test_turn_on_time_of_known_rise(tau):
+    wave = output(TIME, READY, tau=tau, tone=0.0)
+    # the deficit is dc exp(-t/tau), within 5 % after tau ln 20
+    assert signals.turn_on_time(TIME, wave, final_of(wave), READY) == pytest.approx(tau * np.log(20), rel=0.01)
+
+
+def test_turn_on_time_with_tone_counts_only_the_rise():
+    wave = output(TIME, READY, tau=0.4e-6)
+    assert signals.turn_on_time(TIME, wave, final_of(wave), READY) == pytest.approx(0.4e-6 * np.log(20), rel=0.05)
+
+
+def test_output_that_never_settles_fails():
+    wave = output(TIME, READY, tone=0.0)
+    final = final_of(wave)
+    wave = np.where(TIME > 99e-6, 0.5 * wave, wave)
+    with pytest.raises(MeasurementError):
+        signals.turn_on_time(TIME, wave, final, READY)
+
+
+def test_glitch_of_known_overshoot():
+    wave = output(TIME, READY, tau=0.1e-6) + bump(TIME, READY + 0.8e-6, 80e-9)
+    assert signals.glitch(TIME, wave, final_of(wave), READY, 2e-6) == pytest.approx(80e-9, rel=0.05)
+
+
+def test_glitch_of_reversed_current():
+    wave = output(TIME, READY + 0.5e-6, tau=0.1e-6) - bump(TIME, READY + 0.2e-6, 70e-9)
+    assert signals.glitch(TIME, wave, final_of(wave), READY, 2e-6) == pytest.approx(70e-9, rel=0.05)
+
+
+@pytest.mark.parametrize("over, reverse", [(30e-9, 70e-9), (70e-9, 30e-9)])
+def test_glitch_takes_the_worse_polarity_in_either_order(over, reverse):
+    wave = (output(TIME, READY + 0.5e-6, tau=0.1e-6) - bump(TIME, READY + 0.2e-6, reverse)
+            + bump(TIME, READY + 1.5e-6, over))
+    assert signals.glitch(TIME, wave, final_of(wave), READY, 2e-6) == pytest.approx(70e-9, rel=0.05)
+
+
+def test_glitch_outside_window_does_not_count():
+    wave = output(TIME, READY, tau=0.1e-6) + bump(TIME, READY + 5e-6, 80e-9)
+    assert signals.glitch(TIME, wave, final_of(wave), READY, 2e-6) < 5e-9
+
+
+def test_glitch_ignores_a_spike_of_one_step():
+    spike = READY + 3.2e-9
+    time = np.unique(np.concatenate([TIME, spike + np.array([-0.1e-9, 0, 0.1e-9])]))
+    wave = output(time, READY + 50e-9, tau=0.1e-6, tone=0.0)
+    wave[np.searchsorted(time, spike)] = 500e-9
+    final = signals.settled_waveform(time, wave, 100e3, 60e-6, 4)
+    assert signals.glitch(time, wave, final, READY, 2e-6) < 30e-9

@@ -1,0 +1,25 @@
+Ammof wake-up at any f0 and Q code, 10 uA with a 20 % pilot at the code's nominal f0
+.param f0_0=1 f0_1=0 q_0=1 q_1=0
+.param fpil={f0_1 > 0.5 ? 200k : (f0_0 > 0.5 ? 100k : 50k)}
+.param stop={f0_1 > 0.5 ? 70u : (f0_0 > 0.5 ? 110u : 190u)}
+.param ipd_dc=10u pil_amp=2u pil_start=0 pil_stop=1
+.param pd_fall=5u pd_rise=1
+.csparam fpil={fpil}
+.csparam stop={stop}
+.include $ROOT/bench/fixture.inc
+.include $ROOT/spice/ammof.spice
+.include $ROOT/spice/ammof_analog.spice
+.include $ROOT/bench/sequenced.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "pilot_hz = $&fpil"
+echo "release_s = 5e-6"
+save i(vibp) i(vilp) v(ready) v(vddd)
+tran 20n $&stop 0 20n
+meas tran vddd_v find v(vddd) at=1u
+wrdata wake.txt i(vibp) i(vilp) v(ready)
+.endc
+.end

@@ -57,3 +57,43 @@ and 780 kOhm), so the diodes answer late and their copies lead. f0 now moves 1.8
 (4.1 % at tt) and stays within 94 to 114 kHz. The lead is fixed while the lag follows gm, so the remaining
 delay spreads from 25 ns (slow) to 123 ns (fast), and the MO-CCCA response peaks by 8 to 11 dB at a few MHz.
 A faster MO-CCCA is the better cure and is still to be done.
+
+## READY before the outputs were valid
+
+With a fixed SETTLE of 24 clocks, READY rose 35.5 us after release at every code, but at the Q = 3 code the
+band-pass envelope settled only at 51 us (100 kHz) and 58 to 78 us (50 kHz). The output mirrors were gated at
+their gate lines and their offset units came on with out_en, so the low-pass gate line (about 2.5 pF) charged
+from VSS after READY and the low-pass output ramped for about 5 us. Both outputs spiked by about 0.3 uA at the
+READY edge, because the mirror drain collapsed while gated and the pin charged it back.
+
+Fix: SETTLE takes its length from a table of the f0 and Q codes. The gate lines stay on their input diodes,
+and the offset units turn on with bias_en, so the lines charge during BIAS and SETTLE. Until READY a follower
+on the copy's drain (gate on the inverted out_en) carries the copy's current from VDDA and lifts the drain
+above the cascode bias, so the cascode is off while the copy keeps its operating point. At READY the
+follower turns off and the current moves to the pin. The drain falls by about 0.9 to 1.7 V then, and its
+overlap charge pulls the low-pass gate line down by a few millivolts, so the low-pass output starts about 5 %
+low and recovers within about 1 us (wake_low at tt: 0.44 to 0.60 us to within 5 %).
+
+## Pin spike at bias_en from the cascode bias pull-down
+
+The first cut of the cascode switch kept an NMOS pull-down on the cascode bias line, driven by the inverted
+bias_en. At the bias_en edge its overlap capacitance stepped the line 30 mV below VSS in about 2 ns, and the
+30 um cascode coupled that to the pins: 190 nA on the low-pass pin and 75 nA on the band-pass pin for one or
+two simulator steps, against the 10 nA row on output current before READY.
+
+Fix: the pull-down is gone, because the replica diodes already pull the line down in power-down and the
+copy carries no current then. The low-pass cascode is 10 um wide instead of 30 um. The largest output current
+before READY fell to 1.4 nA.
+
+## Low-pass offset 42 nA high
+
+The low-pass output read 1.043 uA with no photocurrent at tt (1.042 at slow, 1.041 at fast). Almost all of it
+was the offset unit, 4.2 % above 0.1 uA: the IREF pin carries 2.6 % more than the 1 uA source through the
+reference's 100 MOhm, and the VBP reference sinks run at about 2.2 V of drain voltage against the IREF
+diode's 0.72 V, which adds 1.9 %. The mirror ratio added 1.3 nA and the OTA2 low-pass copy less than 1 nA.
+The lpgain bench also took the gain as exactly 0.2 when it computed the offset at 8 uA, so the MO-CCCA's gain
+error (up to 3 % at fast, 48 nA at 8 uA) was read as offset.
+
+Fix: the offset units are 0.96 um wide, so the low-pass offset is 1.002 to 1.006 uA at the three corners. The
+lpgain bench reads the offset as the output with no photocurrent. The sink drain voltage is a matter of the
+bias block and would be the better place for the 1.9 %.
