@@ -27,10 +27,11 @@ xtrim  vdda 0 n1t vcm iahi iahib nthird nthirdb ammof_ctrim
 xbpl   bpo bpo 0 0 sg13_hv_nmos w=1u l=5u as=0.5p ad=0.5p ps=3u pd=3u
 
 * NODE 1 DRIVEN AT VCM, NODE 2 HELD
-* The loop is opened at node 1 only: the core and the trim each reach it through their own ammeter.
+* The core's output has a source of its own, so that a second run can hold it while OTA1 still sees the
+* stimulus. That run gives the loop alone, without the core's own capacitance on node 1, which is part of C1.
 en1   n1d 0 vcm 0 1
 vac   n1 n1d dc 0 ac 1
-vloop n1 n1c 0
+vloop n1c n1d dc 0 ac 1
 vtrim n1 n1t 0
 en2   n2 0 vcm 0 1
 
@@ -64,10 +65,9 @@ foreach code 0707 1 3
   ac dec 40 1k 3meg
 
   * delivered by the core, and with the trim that draws on node 1
-  let dlv = -i(vloop)
-  let tot = -i(vloop) - i(vtrim)
+  let dlv = i(vloop)
+  let tot = i(vloop) - i(vtrim)
   let h = tot/real(dlv[0])
-  let hl = mag(dlv/real(dlv[0]))
   let hm = mag(h)
   let hp = ph(h)
   let lp = ph(dlv/real(dlv[0]))
@@ -78,7 +78,9 @@ foreach code 0707 1 3
   meas ac m100 find hm at=100k
   meas ac m200 find hm at=200k
   meas ac lag100 find lp at=100k
-  meas ac lmax max hl
+  let yimag = imag(dlv)
+  meas ac yim1 find yimag at=1meg
+  set yim1 = "$&yim1"
   let k_gm1_us = -1e6*real(dlv[0])
   let ph_50k_mrad = 1000*ph50
   let ph_100k_mrad = 1000*ph100
@@ -87,7 +89,6 @@ foreach code 0707 1 3
   let mag_100k_pct = 100*(m100 - 1)
   let mag_200k_pct = 100*(m200 - 1)
   let delay_ns = -1e9*lag100/(2*pi*100k)
-  let peak_db = 20*log10(lmax)
   echo "Q code $code"
   echo "k_gm1_us = $&k_gm1_us"
   echo "delay_ns = $&delay_ns"
@@ -97,7 +98,19 @@ foreach code 0707 1 3
   echo "mag_50k_pct = $&mag_50k_pct"
   echo "mag_100k_pct = $&mag_100k_pct"
   echo "mag_200k_pct = $&mag_200k_pct"
+
+  * the loop alone, core output held; the difference is the core's own capacitance on node 1
+  alter vloop acmag=0
+  ac dec 40 1k 3meg
+  let lone = i(vloop)
+  let hl = mag(lone/real(lone[0]))
+  meas ac lmax max hl
+  let limag = imag(lone)
+  meas ac lim1 find limag at=1meg
+  let peak_db = 20*log10(lmax)
+  let core_n1_ff = 1e15*(lim1 - $yim1)/(2*pi*1meg)
   echo "peak_db = $&peak_db"
+  echo "core_n1_ff = $&core_n1_ff"
 end
 .endc
 .end

@@ -149,6 +149,20 @@ sinks, square-law cells, SB mirror, SA mirror, PA mirror), with each power-down 
 it pulls. Tracks are 0.9 um apart instead of 0.7 um. The wiring fell to SB 45 fF, PA 43 fF, SA 38 fF, P2
 35 fF and P1 14 fF, the delay to 113 ns and the Q = 3 loop peak to 1.1 dB.
 
+## Loop peaking that was node capacitance
+
+After the rows were stacked, the loop bench still read 1.1 dB of peaking at the Q = 3 code on the extracted
+core at tt (1.8 dB at fast), at the 3 MHz end of the sweep. The bench drove the core's output with the same
+source as OTA1's input, so the delivered current held the core's own capacitance on node 1, about 55 to
+68 fF of drains and wiring (N1 runs beside NTHIRDB, VBNC and VBPC across the mirror rows). At Q = 3 the
+loop's transconductance is only 1.1 uS, so 60 fF alone lifts the delivered current by 1 dB at 3 MHz. With
+the core's output held at VCM and only OTA1 driven, the same extracted loop peaks by 0.13 dB at 671 kHz.
+
+Fix: the bench runs the loop twice at each code. The phase and magnitude rows keep the delivered current
+with the core's capacitance and the trim, because both add to C1 at f0 as the budget counts it. The peaking
+row reads the loop alone, and the bench prints the core's capacitance on node 1 as core_n1_ff. The f0 and
+Q rows and the stop-band row of the ac bench carry the node capacitance in the filter itself.
+
 ## mocca_k reads device operating points
 
 With the core extracted, the mocca_k deck stops at its first `@n.xc.xmi1a.nsg13_hv_nmos[vds]`, because the
