@@ -167,9 +167,10 @@ Q rows and the stop-band row of the ac bench carry the node capacitance in the f
 
 With the core extracted, the mocca_k deck stops at its first `@n.xc.xmi1a.nsg13_hv_nmos[vds]`, because the
 extracted devices are renumbered, so every row of that bench goes unmeasured. The deck also reads
-`@n.xm.xmdc`, a device that ammof_mocca no longer has, which stops it on the schematic as well. The headroom
-rows must be taken from node voltages (ia1 is labelled in the core layout for this) or from a schematic run.
-Not fixed yet.
+`@n.xm.xmdc`, a device that ammof_mocca no longer has, which stops it on the schematic as well. Fix: the deck
+reads no operating points. The IA headroom row lowers the core's own VDDA in 5 mV steps until K at -200 nA
+moves by 1 %, and prints how far below the supply that happens, so it runs the same on the schematic and on
+the extracted core (940 mV at tt on the extracted core).
 
 ## READY before the outputs were valid
 
