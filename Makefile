@@ -56,7 +56,7 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv seq
+signoff: venv all
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
@@ -68,10 +68,10 @@ signoff: venv seq
 	exit $$status
 
 # ONE BENCH
-demo: venv seq
+demo: venv all
 	signoff sim signoff/ammof.toml func --corner tt
 
-sim: venv seq
+sim: venv all
 	signoff sim signoff/ammof.toml $(BENCH) --corner $(CORNER)
 
 # CROSSINGS

@@ -10,16 +10,20 @@ Ammof whole macro with its sequencer at the lowest IREF trim, Q = 0.707 code, 20
 .include $ROOT/spice/ammof_analog.spice
 .include $ROOT/bench/sequenced.inc
 
+* IREF TRIM
+* A second source takes the trim off the fixture's 1 uA during the first microsecond, while PD is high. With
+* IREF at 0.8 uA from t = 0 the power-down operating point fails to converge at slow, even through the
+* transient fallback.
+itrim iref refs pwl(0 0 1u {1u-iref_trim})
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * IREF TRIM
-* The fixture's source is set here, so that every other part of the func bench's fixture stays as it is.
-alter @iref[dc] = iref_a
-let iref_set_a = @iref[dc]
-echo "iref_a = $&iref_set_a"
+* The net trim is printed once the trim source has reached its value, 1 us before PD falls.
+echo "iref_a = $&iref_a"
 
 * FIGURES THE FUNC MEASUREMENT READS
 * The low-pass offset is taken as its nominal 1 uA, as in the func bench, although it scales with IREF.

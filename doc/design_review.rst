@@ -137,9 +137,9 @@ Second reading
    * - S2
      - Trimming f0 down with IREF also lowers IB and IA, so the MO-CCCA clips below 20 uA.
      - serious
-     - Not fixed yet. The datasheet limits the IREF trim to 0.8 uA and above until IB and IA are taken
-       from a reference of their own, and a run at 20 uA with pilot at the lowest trim is still to be made.
-     - pending item ammof:iref_trim_range
+     - IB and IA keep the common reference. A run at 20 uA with a 20 % pilot at IREF = 0.8 uA holds the
+       func limit at slow and fast (see F9), so the datasheet gives 0.8 to 1.2 uA as the trim range.
+     - trim bench (row iref_trim_range)
 
 Review of the first transistor cut
 ----------------------------------
@@ -166,7 +166,8 @@ samples on every Q code.
        fast sum mirrors, shorter follower pairs and OTA1 mirrors) and its remaining lag is cancelled by
        HV NMOS gate capacitance on node 1 switched with the Q code.
      - loop bench (rows loop_phase, loop_phase_100k, loop_phase_200k, loop_mag, loop_mag_100k,
-       loop_mag_200k, loop_peaking); ac bench (row stopband)
+       loop_mag_200k at f0 of each code; loop_peaking on the loop alone, with the core's output held);
+       ac bench (row stopband)
    * - F2
      - Q at the 0.707 code sits 15 % low and 3 of 30 mismatch samples fall below 0.5656, although K at
        DC is within 2 %. The lead lifts \|K\| at f0.
@@ -188,3 +189,93 @@ samples on every Q code.
      - minor
      - The ac bench runs all nine settings of the analog top. Codes 11 drive the same lines as codes 10.
      - ac bench; rows bp_f0_50k, bp_f0_200k, bp_q_*_50k, bp_q_*_200k
+   * - F5
+     - READY rose 35.5 us after release on every code, while the band-pass envelope settled at 51 us
+       (Q = 3, 100 kHz) and 58 to 78 us (Q = 3, 50 kHz). The LP output ramped for about 5 us after READY,
+       and both outputs spiked by about 0.3 uA at the READY edge.
+     - serious
+     - The settle length comes from a table of the f0 and Q codes, each entry set from a wake run at slow.
+       The output mirrors are switched at their cascodes by a drain follower, and their gate lines are
+       charged during SETTLE.
+     - wake_q3, wake_q3_50k and wake_low benches (rows ready_margin_q3, ready_margin_q3_50k,
+       ready_margin_q1, ready_margin_1ua, lp_turn_on, bp_turn_on, lp_turn_on_1ua, bp_turn_on_1ua,
+       lp_ready_glitch, bp_ready_glitch, lp_ready_glitch_1ua, bp_ready_glitch_1ua, out_off_wake_q3,
+       out_off_wake_q3_50k, out_off_wake_1ua); locked rows wake and out_off_wake
+   * - F6
+     - mocca_k and ota biased their blocks from stand-in copies of the bias with an ideal IREF.
+     - minor
+     - Both benches now bias from ammof_bias, fed through the IREF fixture.
+     - mocca_k bench (rows k_err_0707, k_err_1, k_err_3, ia_margin); ota bench (gm1, gm2, gm_ratio)
+   * - F7
+     - ota and outmirror reached their operating point only through the transient fallback.
+     - minor
+     - Both benches solve their operating point by DC, and signoff prints no fallback note on them.
+     - ota and outmirror benches
+   * - F8
+     - The nominal LP offset at the pin was about 48 nA off its 1 uA, and its sigma over 30 samples was
+       275 nA.
+     - moderate
+     - The offset units were resized. The nominal offset is a binding row at every corner. The sigma
+       stays a goal, because the small mirrors of OTA1 set it, and it is still missed.
+     - lpgain bench (row lp_offset_nominal; stretch row lp_offset)
+   * - F9
+     - The IREF trim also scales IB and IA, and no run checked 20 uA with a pilot at the lowest trim.
+     - moderate
+     - A run at 20 uA with a 20 % pilot at IREF = 0.8 uA, at slow and fast, holds the func limit, so IB
+       and IA keep the common reference.
+     - trim bench (row iref_trim_range)
+   * - F11
+     - The VCM step row was absolute, so it could not fail on a ringing buffer with a small step.
+     - minor
+     - A second row takes the overshoot as a share of the step. The absolute row stays.
+     - bias bench (rows vcm_loop, vcm_loop_share)
+
+Review of the third version of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - With the output mirrors switched at their cascodes, only the signal share charges the LP gate line
+       during SETTLE, so at 1 uA the LP output would need 9 to 20 us after READY.
+     - serious
+     - The offset units turn on with bias_en, so their current charges the gate lines while the open
+       cascodes keep it off the pins.
+     - wake_low bench (rows ready_margin_1ua, lp_turn_on_1ua, bp_turn_on_1ua, lp_ready_glitch_1ua,
+       bp_ready_glitch_1ua, out_off_wake_1ua)
+   * - P2
+     - Doubling IB and IA on the 200 kHz code buys only a square root of two in speed and reopens R2.
+     - serious
+     - Not done. IA stays at or below 0.42 uA, and the compensation on node 1 carries the 200 kHz code.
+     - mocca_k bench (row ia_margin)
+   * - P3
+     - OTA1's X copy lies in the damping loop but outside its budget.
+     - serious
+     - The budget is measured on the whole loop from node 1 back to node 1, and the node-1 compensation
+       is sized from that measurement.
+     - loop bench (rows loop_phase, loop_phase_100k, loop_phase_200k, loop_mag, loop_mag_100k,
+       loop_mag_200k, loop_peaking)
+   * - P4
+     - The VCM buffer's stability was not shown, and a hand estimate gave about 25 degrees of margin
+       when the reset opens.
+     - minor after checking
+     - The step runs show a well-damped buffer. The overshoot is held as a share of the step.
+     - bias bench (row vcm_loop_share)
+   * - P5
+     - A settle table of five time constants leaves about 6 % of the pilot at READY at slow.
+     - minor
+     - Every entry of the table is set from a wake run at slow on its own code.
+     - bench/wake_code.sp with scripts/seq_settle.toml; rows ready_margin_q3, ready_margin_q3_50k,
+       ready_margin_q1
+   * - P6
+     - At IREF = 0.8 uA, IB equals the 480 nA design range.
+     - minor
+     - The 0.8 uA run at slow and fast decides the trim range (see F9).
+     - trim bench (row iref_trim_range)

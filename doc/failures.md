@@ -211,3 +211,13 @@ error (up to 3 % at fast, 48 nA at 8 uA) was read as offset.
 Fix: the offset units are 0.96 um wide, so the low-pass offset is 1.002 to 1.006 uA at the three corners. The
 lpgain bench reads the offset as the output with no photocurrent. The sink drain voltage is a matter of the
 bias block and would be the better place for the 1.9 %.
+
+## Lowest IREF trim found no operating point at slow
+
+The trim bench set IREF to 0.8 uA with `alter` before the transient. At slow with 20 uA on IPD the power-down
+operating point failed in every gmin and source stepping and in the transient fallback, and the bench gave no
+figure. At 1.0 uA, or at 10 uA on IPD, it converged.
+
+Fix: the fixture's 1 uA stays, and a second source takes the 0.2 uA trim off it during the first microsecond,
+while PD is still high. The operating point now solves by DC at slow and fast, and the row reads 6.9 % at slow
+and 3.1 % at fast against 30 % (signoff sim trim, extracted core).
