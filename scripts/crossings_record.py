@@ -8,19 +8,21 @@ import tomllib
 from pathlib import Path
 
 def configuration(path, seen=()):
-    """Corners and stretch rows of a configuration and every file it includes."""
+    """Corners, stretch rows and rows bound to named corners, of a configuration and every file it includes."""
     path = Path(path)
     if path in seen:
         raise SystemExit(f"{path}: included twice")
     data = tomllib.loads(path.read_text())
     corners = list(data.get("corner", []))
     stretch = {row["name"] for row in data.get("spec", []) if row.get("stretch")}
+    bound = {row["name"]: row["corners"] for row in data.get("spec", []) if row.get("corners")}
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        more_corners, more_stretch = configuration(name, (*seen, path))
+        more_corners, more_stretch, more_bound = configuration(name, (*seen, path))
         corners = more_corners + corners
         stretch |= more_stretch
-    return corners, stretch
+        bound = more_bound | bound
+    return corners, stretch, bound
 
 
 def git(*words):
@@ -42,7 +44,7 @@ def main():
     table = (spec / "table.md").read_text().strip() if (spec / "table.md").is_file() else ""
     values = list(csv.DictReader((spec / "values.csv").open())) if (spec / "values.csv").is_file() else []
     names = args.corners.split(",")
-    corners, stretch = configuration(args.config)
+    corners, stretch, bound = configuration(args.config)
     corners = {corner["name"]: corner for corner in corners}
     if missing := [name for name in names if name not in corners]:
         raise SystemExit(f"no corner {', '.join(missing)} in {args.config}")
@@ -55,8 +57,9 @@ def main():
     write("# Crossings\n")
     write("The block benches and the analog top's ac bench are run once at the crossings of the specification's")
     write("supply, temperature and passive ranges, outside CI. The benches and rows are those of the sign-off")
-    write("configuration, and every figure comes from the schematic netlists. `make crossings` makes the run")
-    write("with `signoff sim` and writes this file, so the record below is that of the last run.\n")
+    write("configuration. Every block runs as its schematic netlist except the MO-CCCA core, which runs as its")
+    write("extracted layout. `make crossings` makes the run with `signoff sim` and writes this file, so the")
+    write("record below is that of the last run.\n")
     write("Both supplies sit at their low ends in fast_hot_low_supply and slow_hot, and the logic supply stays")
     write("at 1.08 V in the slow and cold crossing at high VDDA, where the level shifters have the least drive.")
     write("The sequencer gets no run of its own here, because the benches run it as its Liberty functions in")
@@ -74,7 +77,7 @@ def main():
     state = "a clean worktree" if not changed else "local changes to tracked files"
     write(f"The run was made on commit {commit} with {state}, by `{args.command}`.")
     verdict = "every run finished and every binding row was met" if args.status == 0 else \
-        "a run failed or a binding row was missed"
+        "a run failed or a row listed below was missed at a crossing that the run named"
     write(f"signoff sim exited with status {args.status}, so {verdict}.\n")
 
     write("## Misses and failures\n")
@@ -83,7 +86,12 @@ def main():
     if misses:
         for line in misses:
             name = line.split(",", 1)[0].removeprefix("row ").strip()
-            write(f"- {line}" + " (stretch row, gates nothing)" * (line.startswith("row ") and name in stretch))
+            note = ""
+            if line.startswith("row ") and name in stretch:
+                note = " (stretch row, gates nothing)"
+            elif line.startswith("row ") and name in bound:
+                note = f" (the row binds only at {', '.join(bound[name])}; a crossing prints it for information)"
+            write(f"- {line}{note}")
     elif args.status == 0:
         write("None.")
     else:
