@@ -1,8 +1,11 @@
 Ammof bias block bench
 * Loads: 60 cascoded NMOS copies on VBN and VBNC, 40 cascoded PMOS copies on VBP and VBPC, 20 more PMOS cascode gates.
-* Wire: 150 um a line at 10 fF/um. VCM also carries the capacitor bank at the 50 kHz code, reset until 28 us.
-* Two more bias blocks drive VCM steps of 0.3 uA into the bank at the 50 kHz code held in reset and at the
-* 200 kHz code out of reset.
+* Wire: 150 um a line at 10 fF/um. VCM also carries the capacitor bank at the 50 kHz code, reset until 28 us,
+* and the node-1 trim block at the Q = 0.707 code, which are the sequencer's codes in power-down.
+* Three more bias blocks drive VCM steps of 0.3 uA. The first has the bank at the 50 kHz code held in reset and
+* the trim block at the Q = 3 code, so both trim units are also parked on VCM (the heaviest load). The second has
+* the bank at the 200 kHz code out of reset, with its six off units parked on VCM. The third has the 50 kHz code
+* out of reset and the Q = 0.707 code, where nothing is parked and only the MIM, the wire and the gates load VCM.
 
 .subckt nload10 VBN VBNC OUT VSS
 XMU0 u0 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -109,6 +112,7 @@ Vrstb rstb0 0 pwl(0 0 28u 0 28.01u {vdd})
 Rrst rst0 rst 1k
 Rrstb rstb0 rstb 1k
 xcap vddcb 0 n1 n2 vcm rst rstb hi 0 hi 0 ammof_capbank
+xtrim vddcb 0 n1 vcm 0 hi 0 hi ammof_ctrim
 
 * VCM STEP, 50 KHZ CODE IN RESET
 Vdda2 vdda2 0 {vdd}
@@ -116,6 +120,7 @@ Iref2 0 iref2 1u
 Rref2 iref2 0 100meg
 xbias2 vdda2 0 iref2 en enb vbn2 vbnc2 vbp2 vbpc2 vcm2 ammof_bias
 xcap2 vddcb 0 p1 p2 vcm2 hi 0 hi 0 hi 0 ammof_capbank
+xtrim2 vddcb 0 p1 vcm2 hi 0 hi 0 ammof_ctrim
 Cw2 vcm2 0 1.8p
 Cl2n vbn2 0 3p
 Cl2nc vbnc2 0 3p
@@ -130,6 +135,7 @@ Iref3 0 iref3 1u
 Rref3 iref3 0 100meg
 xbias3 vdda3 0 iref3 en enb vbn3 vbnc3 vbp3 vbpc3 vcm3 ammof_bias
 xcap3 vddcb 0 q1 q2 vcm3 rst rstb 0 hi 0 hi ammof_capbank
+xtrim3 vddcb 0 q1 vcm3 0 hi 0 hi ammof_ctrim
 Cw3 vcm3 0 1.8p
 Cl3n vbn3 0 3p
 Cl3nc vbnc3 0 3p
@@ -138,12 +144,27 @@ Cl3pc vbpc3 0 3p
 Il3 vcm3 0 pwl(0 0 30u 0 30.1u 0.3u 34u 0.3u 34.1u 0)
 Rl3 vcm3 0 1g
 
+* VCM STEP, 50 KHZ CODE OUT OF RESET
+Vdda4 vdda4 0 {vdd}
+Iref4 0 iref4 1u
+Rref4 iref4 0 100meg
+xbias4 vdda4 0 iref4 en enb vbn4 vbnc4 vbp4 vbpc4 vcm4 ammof_bias
+xcap4 vddcb 0 r1 r2 vcm4 rst rstb hi 0 hi 0 ammof_capbank
+xtrim4 vddcb 0 r1 vcm4 0 hi 0 hi ammof_ctrim
+Cw4 vcm4 0 1.8p
+Cl4n vbn4 0 3p
+Cl4nc vbnc4 0 3p
+Cl4p vbp4 0 3p
+Cl4pc vbpc4 0 3p
+Il4 vcm4 0 pwl(0 0 30u 0 30.1u 0.3u 34u 0.3u 34.1u 0)
+Rl4 vcm4 0 1g
+
 .options method=gear reltol=1e-4
 .tran 10n 40u
 
 .control
 set num_threads=1
-save v(vcm2) v(vcm3) v(xbias.vref) v(vdda) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vcm) v(iref) i(vdda) i(vnout) i(vpout) v(xbias.xn1.u0) v(xn1.u0) v(xp1.u0)
+save v(vcm2) v(vcm3) v(vcm4) v(xbias.vref) v(vdda) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vcm) v(iref) i(vdda) i(vnout) i(vpout) v(xbias.xn1.u0) v(xn1.u0) v(xp1.u0)
 run
 meas tran idd_off avg i(vdda) from=15u to=20u
 meas tran idd_on avg i(vdda) from=36u to=40u
@@ -219,25 +240,37 @@ meas tran s3a avg v(vcm3) from=33.5u to=34u
 meas tran s3b avg v(vcm3) from=39.5u to=40u
 meas tran m3a min v(vcm3) from=30u to=34u
 meas tran m3b max v(vcm3) from=34u to=40u
+meas tran s4a avg v(vcm4) from=33.5u to=34u
+meas tran s4b avg v(vcm4) from=39.5u to=40u
+meas tran m4a min v(vcm4) from=30u to=34u
+meas tran m4b max v(vcm4) from=34u to=40u
 let a = s2b - s2a
 let b = s3b - s3a
-let vcm_step_dip_mv = 500*(a + b + abs(a - b))
+let dip = (a + b + abs(a - b))/2
+let a = s4b - s4a
+let vcm_step_dip_mv = 500*(dip + a + abs(dip - a))
 let a = s2a - m2a
 let b = m2b - s2b
 let over2 = (a + b + abs(a - b))/2
 let a = s3a - m3a
 let b = m3b - s3b
 let over3 = (a + b + abs(a - b))/2
-let step2 = abs(s2b - s2a)
-let step3 = abs(s3b - s3a)
-let share2 = 100*over2/step2
-let share3 = 100*over3/step3
-let vcm_step_rst_mv = 1000*step2
-let vcm_step_run_mv = 1000*step3
+let a = s4a - m4a
+let b = m4b - s4b
+let over4 = (a + b + abs(a - b))/2
+let share2 = 100*over2/abs(s2b - s2a)
+let share3 = 100*over3/abs(s3b - s3a)
+let share4 = 100*over4/abs(s4b - s4a)
+let vcm_step_rst_mv = 1000*abs(s2b - s2a)
+let vcm_step_run_mv = 1000*abs(s3b - s3a)
+let vcm_step_light_mv = 1000*abs(s4b - s4a)
 let vcm_overshoot_rst_pct = share2
 let vcm_overshoot_run_pct = share3
-let vcm_step_overshoot_pct = (share2 + share3 + abs(share2 - share3))/2
+let vcm_overshoot_light_pct = share4
+let share = (share2 + share3 + abs(share2 - share3))/2
+let vcm_step_overshoot_pct = (share + share4 + abs(share - share4))/2
 let over = (over2 + over3 + abs(over2 - over3))/2
+let over = (over + over4 + abs(over - over4))/2
 let vcm_step_overshoot_mv = 500*(over + abs(over))
 echo "vbnc_settle_us = $&vbnc_settle_us"
 echo "vbp_settle_us = $&vbp_settle_us"
@@ -252,8 +285,10 @@ echo "vcm_step_dip_mv = $&vcm_step_dip_mv"
 echo "vcm_step_overshoot_mv = $&vcm_step_overshoot_mv"
 echo "vcm_step_rst_mv = $&vcm_step_rst_mv"
 echo "vcm_step_run_mv = $&vcm_step_run_mv"
+echo "vcm_step_light_mv = $&vcm_step_light_mv"
 echo "vcm_overshoot_rst_pct = $&vcm_overshoot_rst_pct"
 echo "vcm_overshoot_run_pct = $&vcm_overshoot_run_pct"
+echo "vcm_overshoot_light_pct = $&vcm_overshoot_light_pct"
 echo "vcm_step_overshoot_pct = $&vcm_step_overshoot_pct"
 .endc
 .end

@@ -79,41 +79,41 @@ XMVROFF vref ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.
 CVREF vref VSS 5f
 
 * VCM ERROR AMPLIFIER
-XMVS0 nvt0 VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; tail, one and a half units
-XMVS1 nvt1 VBN VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMVS0 nvt0 VBN VSS VSS sg13_hv_nmos w=3u l=10u as=1.44p ad=1.44p ps=6.96u pd=6.96u  ; tail, four and a half units
+XMVS1 nvt1 VBN VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.72p ad=0.72p ps=3.96u pd=3.96u
 XMVW0 nvt EN nvt0 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate
 XMVW1 nvt EN nvt1 VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMVI1 nvo VCM nvt VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; input pair, 4 um2 keeps the offset to a few mV
 XMVI2 nvg vref nvt VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMVL1 nvo nvo VDDA VDDA sg13_hv_pmos w=5u l=0.5u as=0.9p ad=0.9p ps=6.36u pd=6.36u  ; a quarter of the pull-up, so the pull-up idles near four times the 75 nA branch current
-XMVL2 nvg nvo VDDA VDDA sg13_hv_pmos w=5u l=0.5u as=0.9p ad=0.9p ps=6.36u pd=6.36u
+XMVL1 nvo nvo VDDA VDDA sg13_hv_pmos w=7.5u l=0.5u as=1.35p ad=1.35p ps=8.86u pd=8.86u  ; three quarters of the pull-up, so it idles at 4/3 of the 225 nA branch current
+XMVL2 nvg nvo VDDA VDDA sg13_hv_pmos w=7.5u l=0.5u as=1.35p ad=1.35p ps=8.86u pd=8.86u
 XMVLOFF nvo EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
 XMVGOFF nvg EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
-* The gate node is loaded by a PMOS string of about 5 MOhm to nvo. It holds the first-stage gain near 10, so
-* the pole here stays above the loop bandwidth, yet lets the gate swing about 0.3 V, which gives some 15 uA of pull-up on wake.
+* The gate node is loaded by a PMOS string of about 2 MOhm to nvo. Its pole sits at 1.5 to 2 MHz, at least
+* three times the loop bandwidth when only gates and the MIM load VCM, and the loop still crosses over near
+* 100 kHz with the reset bank on VCM.
 XMVR0 nvg VSS nvr1 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; triode, gate at VSS
 XMVR1 nvr1 VSS nvr2 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMVR2 nvr2 VSS nvr3 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMVR3 nvr3 VSS nvr4 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMVR4 nvr4 VSS nvr5 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMVR5 nvr5 VSS nvr6 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMVR6 nvr6 VSS nvr7 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMVR7 nvr7 VSS nvr8 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMVR8 nvr8 VSS nvr9 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMVR9 nvr9 VSS nvo VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMVR4 nvr4 VSS nvo VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+* On wake the pair pulls the gate far below its idle level, which alone gave the pull-up 0.5 mA at slow. The
+* long diode copies the pull-up at 1/800 by W/L, so the gate stops where the pair's current flows into it and
+* the pull-up peaks at 75 to 165 uA over the corners.
+XMVPC nvg nvg VDDA VDDA sg13_hv_pmos w=0.3u l=12u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; gate clamp
 CVT nvt VSS 5f
 CVO nvo VSS 5f
 CVG nvg VSS 5f
 
 * VCM OUTPUT STAGE
-XMVP VCM nvg VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=25.44u pd=25.44u  ; pull-up, 0.3 uA idle
+XMVP VCM nvg VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.72u pd=12.72u  ; pull-up, 0.3 uA idle
 XMVNS0 nvn VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; idle sink, three units for pull-up gm
 XMVNW VCM EN nvn VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; EN gate
 XMVOFF VCM ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-down
 XMVNS1 nvn VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMVNS2 nvn VBN VSS VSS sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 CVN nvn VSS 2f
-XCVCM VCM VSS cap_cmim w=73u l=73u  ; 8 pF, holds the kick of the bank's reset switches under 3 mV and damps the loop when only gates load VCM
+XCVCM VCM VSS cap_cmim w=89u l=89u  ; 12 pF, holds the kick of the bank's reset switches and damps the loop when only gates load VCM
 
 * VBP SLEW BOOST
 * The reference branches alone would take about 10 us to slew VBP from VDDA into its load, so a 2 uA kick

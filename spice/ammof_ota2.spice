@@ -5,8 +5,8 @@ XMT    TB   VBN  VSS  VSS  sg13_hv_nmos w=12u l=10u ng=12 as=6p ad=6p ps=25u pd=
 XMTC   TAIL VBNC TB   VSS  sg13_hv_nmos w=12u l=2u ng=12 as=6p ad=6p ps=25u pd=25u   $ unit cascodes, off with VBNC
 
 * INPUT PAIR
-XM1    D1   N2   TAIL VSS  sg13_hv_nmos w=0.8u l=3.6u as=0.4p ad=0.4p ps=2.6u pd=2.6u  $ overdrive near 0.25 V at 0.6 uA
-XM2    D2   VCM  TAIL VSS  sg13_hv_nmos w=0.8u l=3.6u as=0.4p ad=0.4p ps=2.6u pd=2.6u
+XM1    D1   N2   TAIL VSS  sg13_hv_nmos w=0.82u l=3.6u as=0.41p ad=0.41p ps=2.64u pd=2.64u  $ overdrive near 0.25 V at 0.6 uA
+XM2    D2   VCM  TAIL VSS  sg13_hv_nmos w=0.82u l=3.6u as=0.41p ad=0.41p ps=2.64u pd=2.64u
 
 * PMOS LOAD DIODES
 XP1    S1   D1   VDDA VDDA sg13_hv_pmos w=2.4u l=4u ng=3 as=1.2p ad=1.2p ps=5.8u pd=5.8u  $ six units, unit W/L at L = 4 um to keep the mirror poles high

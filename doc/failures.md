@@ -126,7 +126,7 @@ to 0.968 at slow and from 1.027 to 1.018 at fast.
 ## Block rows missed at the crossings
 
 The first crossing run (doc/crossings.md) met every row at three crossings and missed three rows at the other
-two. Each is listed there and none has been mended yet.
+two. Each is listed there, and the three entries that follow mend them.
 
 - Gm2/Gm1 reads 0.958 at ss, 3.6 V, 0 C, just under its 0.96 bound. It reads 0.968 at ss, 3.0 V, 0 C, so the
   higher supply lowers the ratio by about 1 %. OTA1, which runs in moderate inversion, gains more Gm in the
@@ -135,6 +135,53 @@ two. Each is listed there and none has been mended yet.
   final VCM by about 35 mV, and the 0.3 uA idle sink then takes some 4 us to pull it back within 5 mV.
 - The VCM step when the integrator reset opens reads 3.15 mV at ff, 3.6 V, 70 C with wcs passives, against
   3 mV.
+
+## VCM wake tail at the slow corners
+
+With the node-1 trim parked on VCM as the sequencer leaves it in power-down, vcm_settle read 6.9 us at slow and
+more than 8 us at slow_fast_passives, and vcm_reset_step read 11.4 mV at slow_fast_passives. On wake the error
+amplifier pulled the pull-up gate about 0.45 V below its idle level, so the pull-up gave 90 to 100 uA, and the
+150 nA tail could not lift the gate back in time. VCM overshot by 40 mV (slow) and 57 mV (slow_fast_passives).
+With the pull-up off, only the 0.3 uA idle sink pulled the 40 pF back, at about 8 mV/us. At slow_fast_passives
+VCM was still 11 mV high when the reset opened, so the reset-step row read the unfinished tail and not the
+charge of the reset switches, which is about 1 mV. At tt the overshoot was 12 mV, and the loop, which crosses
+over near 100 kHz on the reset bank, took another 2 us to bring it within 5 mV.
+
+An earlier attempt added a sink boost, a replica of the pull-up that fired a 2 uA kick once the pull-up current
+fell below half its idle value. It was dropped. At tt the pull-up fell only to 40 % of idle in the tail, the
+kick's PMOS needs its gate a threshold below VCM and never turned on, and the replica's gate load slowed tt from
+4.7 to 5.5 us.
+
+Fix, in the VCM buffer:
+
+- the error amplifier's tail went from 150 to 450 nA and its resistive load from ten to five triode PMOS (about
+  2 MOhm), so the gate slews at least three times faster and its pole moved from about 0.8 MHz to 1.5 to 2 MHz;
+- the pull-up is half as wide (10 um) and the mirrors are 7.5 um, so it still idles at 0.3 uA;
+- a long PMOS diode on the gate, at 1/800 of the pull-up's W/L, stops the gate where the pair's current flows
+  into it, which holds the wake current to 75 to 165 uA (0.5 mA at slow without it);
+- the MIM on VCM went from 8 to 12 pF, for the light load of the next entry.
+
+VCM now rises to within 20 mV in 1 to 2 us without overshoot. Over tt, slow, fast and the five crossings,
+vcm_settle is 1.5 to 3.8 us and vcm_reset_step 1.0 to 1.9 mV (runs build/run_bias_main and build/run_bias_x,
+schematic). The bias block draws 2.55 to 2.70 uA, up from 2.2 to 2.4 uA.
+
+## VCM loop rang with only gates on VCM
+
+The bias bench stepped the VCM load at the 50 kHz code in reset and at the 200 kHz code out of reset. At the
+50 kHz code out of reset, the normal run state at that code, nothing is parked and VCM carries only the MIM, the
+wire and the gates, about 10 pF. The bench now has a third step at that code. The old buffer overshot its
+settled level there by 25 % of the step at tt and 45 % at slow, against the 20 % row. The small-signal phase
+margin was 57 to 65 degrees, and the exponential pull-up adds to the overshoot, because the 0.3 uA step doubles
+its current. With the faster gate node and the larger MIM the share is at most 14 % (slow_fast_passives).
+
+## Gm2/Gm1 low at high supply in the cold
+
+Gm2/Gm1 read 0.957 at slow_cold_high_supply and 1.025 at fast_hot_low_supply, against 0.96 to 1.04, and 0.987 at
+tt. The supply term comes from OTA1, whose pair runs in moderate inversion. From slow to slow_cold_high_supply
+(VDDA 3.0 to 3.6 V, VCM 1.48 to 1.77 V) Gm1 rises by 1.4 % and Gm2 by 0.25 %. The spread was left as it is,
+and OTA2's pair went from W = 0.8 um to 0.82 um, which raises Gm2 by 0.93 %. The ratio is now 0.965 to 1.035
+over the eight corners (runs build/run_ota_main and build/run_ota_x, schematic), so about 0.5 % is left at each
+end. At tt the band-pass f0 rose by 0.46 % and Q by 0.3 to 0.7 %.
 
 ## MO-CCCA core wiring heavier than its wire-load estimates
 
