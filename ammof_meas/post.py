@@ -98,12 +98,20 @@ def wake(folder):
     outputs = np.maximum(np.abs(bp[early]), np.abs(lp[early]))
     margin = ready - release + 1 / pilot + READY_SLACK_S - settle
 
-    # ringing left at READY, for retuning the settle table
+    # ringing left at READY
     _, amplitudes = signals.envelope(time, bp, pilot, ready + TURN_ON_S, time[-1], steps)
     ringing = 100 * float(np.max(np.abs(amplitudes / settled - 1)))
+
+    # Filter settling read on node 1, because the pins are off until READY and so cannot show it. The band-pass
+    # current is Gm1 times node 1 against VCM. Each window's amplitude is taken at its centre.
+    node = column(data, "v(xdut.xanalog.n1)") - column(data, "v(xdut.xanalog.vcm)")
+    filter_settle, _ = signals.settle_time(time, node, pilot, release, time[-1], steps_per_period=steps)
+    filter_settle -= 0.5 / pilot
+
     figures = [("t_wake_us", settle * 1e6), ("t_ready_us", (ready - release) * 1e6),
                ("iout_early_na", float(np.max(outputs)) * 1e9), ("ready_margin_us", margin * 1e6),
-               ("ring_pct", ringing)]
+               ("ring_pct", ringing), ("filter_settle_us", filter_settle * 1e6),
+               ("settle_slack_us", (ready - release - filter_settle) * 1e6)]
 
     # outputs against their settled waveform over the last whole periods
     periods = min(4, int(np.floor((time[-1] - ready) * pilot)) - 2)

@@ -18,18 +18,19 @@ module ammof_seq (
     localparam int COUNT_BITS  = 7;
 
     // SETTLE LENGTH TABLE
-    // Clocks of SETTLE for each f0 and Q code, set from wake runs at the slow corner, where f0 is lowest. The
-    // wake benches print ready_margin_us and ring_pct (band-pass ringing left at READY), so a move of f0 or Q
-    // that needs a retune shows there first.
-    localparam int SETTLE_50K_Q0707  = 27;
-    localparam int SETTLE_50K_Q1     = 39;
-    localparam int SETTLE_50K_Q3     = 86;
+    // Clocks of SETTLE for each f0 and Q code, from one wake run per code and corner: the clocks until the
+    // band-pass envelope on node 1 is within 5 % at READY at the slowest corner, plus 10 % and at least two.
+    // Slow is the slowest corner except at the 100 kHz Q = 1 and Q = 3 codes, where f0 lies closer to the pilot
+    // at tt and fast and the envelope builds up longer. The wake benches print settle_slack_us, so a retune shows there first.
+    localparam int SETTLE_50K_Q0707  = 28;
+    localparam int SETTLE_50K_Q1     = 36;
+    localparam int SETTLE_50K_Q3     = 68;
     localparam int SETTLE_100K_Q0707 = 14;
-    localparam int SETTLE_100K_Q1    = 20;
-    localparam int SETTLE_100K_Q3    = 43;
-    localparam int SETTLE_200K_Q0707 = 8;
-    localparam int SETTLE_200K_Q1    = 10;
-    localparam int SETTLE_200K_Q3    = 22;
+    localparam int SETTLE_100K_Q1    = 17;
+    localparam int SETTLE_100K_Q3    = 42;
+    localparam int SETTLE_200K_Q0707 = 9;
+    localparam int SETTLE_200K_Q1    = 11;
+    localparam int SETTLE_200K_Q3    = 19;
 
     typedef enum logic [1:0] {
         OFF,

@@ -88,7 +88,13 @@ def test_func_without_ready_fails(tmp_path):
         post.func(tmp_path)
 
 
-def write_wake(folder, ready_at=36.5e-6, bp_bump=0.0, bp_leak=0.0, invert_ready=False):
+def write_columns(folder, time, bp, lp, ready, node, vcm):
+    rows = [" time i(vibp) i(vilp) v(ready) v(xdut.xanalog.n1) v(xdut.xanalog.vcm)"]
+    rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(time, bp, lp, ready, node, vcm)]
+    (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+
+
+def write_wake(folder, ready_at=36.5e-6, bp_bump=0.0, bp_leak=0.0, invert_ready=False, node_tau=2e-6):
     pilot = 100e3
     time = np.arange(0, 110e-6 + 1e-9, 20e-9)
     on = time >= ready_at + 30e-9
@@ -99,9 +105,11 @@ def write_wake(folder, ready_at=36.5e-6, bp_bump=0.0, bp_leak=0.0, invert_ready=
     ready = np.where(time >= ready_at, 1.2, 0.0)
     if invert_ready:
         ready = 1.2 - ready
-    rows = [" time i(vibp) i(vilp) v(ready)"]
-    rows += [f" {t:.9e} {b:.9e} {l:.9e} {r:.9e}" for t, b, l, r in zip(time, bp, lp, ready)]
-    (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+
+    # node 1 held at VCM in reset for 8 us after release, then its tone grows with time constant node_tau
+    vcm = 1.5 + 0.01 * np.exp(-time / 2e-6)
+    node = vcm + 5e-3 * (1 - np.exp(-np.clip(time - 13e-6, 0, None) / node_tau)) * np.sin(2 * np.pi * pilot * time)
+    write_columns(folder, time, bp, lp, ready, node, vcm)
     (folder / "run.log").write_text("pilot_hz = 100000\nrelease_s = 5e-6\nvddd_v = 1.2\n")
 
 
@@ -127,10 +135,8 @@ def test_wake_late_envelope_gives_negative_margin(tmp_path):
     time = data["time"]
     ringing = 1 + np.exp(-np.clip(time - 36.5e-6, 0, None) / 5e-6)
     bp = 2e-6 + (data["i(vibp)"] - 2e-6) * np.where(time > 36.6e-6, ringing, 1.0)
-    rows = [" time i(vibp) i(vilp) v(ready)"]
-    rows += [f" {t:.9e} {b:.9e} {l:.9e} {r:.9e}"
-             for t, b, l, r in zip(time, bp, data["i(vilp)"], data["v(ready)"])]
-    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+    write_columns(tmp_path, time, bp, data["i(vilp)"], data["v(ready)"], data["v(xdut.xanalog.n1)"],
+                  data["v(xdut.xanalog.vcm)"])
     named = dict(post.wake(tmp_path))
     # an envelope 100 % high at READY with a 5 us time constant, about 39 % over the first window
     assert named["ready_margin_us"] < -5
@@ -146,5 +152,38 @@ def test_wake_with_inverted_ready_fails(tmp_path):
 def test_wake_without_release_time_fails(tmp_path):
     write_wake(tmp_path)
     (tmp_path / "run.log").write_text("pilot_hz = 100000\nvddd_v = 1.2\n")
+    with pytest.raises(MeasurementError):
+        post.wake(tmp_path)
+
+
+
+def window_settle_us(tau_us, reset_us=8, period_us=10):
+    """Centre of the first one-period window whose mean of 1 - exp(-t/tau) is within 5 % of 1, from release."""
+    half = period_us / (2 * tau_us)
+    return reset_us + tau_us * np.log(20 * np.sinh(half) / half)
+
+
+def test_wake_filter_settle(tmp_path):
+    write_wake(tmp_path, node_tau=5e-6)
+    named = dict(post.wake(tmp_path))
+    assert named["filter_settle_us"] == pytest.approx(window_settle_us(5), abs=1)
+    assert named["settle_slack_us"] == pytest.approx(named["t_ready_us"] - named["filter_settle_us"])
+    assert named["settle_slack_us"] == pytest.approx(31.5 - window_settle_us(5), abs=1)
+
+
+def test_wake_late_filter_gives_negative_slack(tmp_path):
+    write_wake(tmp_path, node_tau=10e-6)
+    named = dict(post.wake(tmp_path))
+    assert named["settle_slack_us"] == pytest.approx(31.5 - window_settle_us(10), abs=1.5)
+    assert named["settle_slack_us"] < 0
+
+
+def test_wake_without_node_fails(tmp_path):
+    write_wake(tmp_path)
+    data = wrdata.read(tmp_path / "wake.txt")
+    rows = [" time i(vibp) i(vilp) v(ready)"]
+    rows += [" ".join(f"{value:.9e}" for value in row)
+             for row in zip(data["time"], data["i(vibp)"], data["i(vilp)"], data["v(ready)"])]
+    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasurementError):
         post.wake(tmp_path)

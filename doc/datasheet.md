@@ -56,10 +56,20 @@ the outputs and their offsets are off and READY is low. The host holds PD high w
 |---|---|---|
 | synchronise | 2 to 3 | PD release passes two flip-flops |
 | BIAS | 8 | bias and VCM settle, integrators held in reset, codes sampled |
-| SETTLE | 24 | integrators released, filter settles, outputs still off |
+| SETTLE | 9 to 68, by code | integrators released, filter settles, outputs still off |
 | RUN | | outputs and offsets on, READY high |
 
-READY rises 35.5 us after PD falls with a 1 MHz clock (wake bench, run named under Performance). Without a clock READY never rises.
+SETTLE is long enough for the band-pass envelope to come within 5 % of its final value before READY at every
+corner, with 10 % and at least two clocks to spare.
+
+| F0 code | Q = 0.707 | Q = 1 | Q = 3 |
+|---|---|---|---|
+| 00 | 28 | 36 | 68 |
+| 01 | 14 | 17 | 42 |
+| 10, 11 | 9 | 11 | 19 |
+
+With a 1 MHz clock READY rises SETTLE plus 11.5 us after PD falls, from 20.5 us (200 kHz, Q = 0.707) to
+79.5 us (50 kHz, Q = 3). Without a clock READY never rises.
 
 ## Performance
 

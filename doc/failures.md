@@ -211,3 +211,52 @@ error (up to 3 % at fast, 48 nA at 8 uA) was read as offset.
 Fix: the offset units are 0.96 um wide, so the low-pass offset is 1.002 to 1.006 uA at the three corners. The
 lpgain bench reads the offset as the output with no photocurrent. The sink drain voltage is a matter of the
 bias block and would be the better place for the 1.9 %.
+
+## Settle table read from the pins
+
+The settle table was set from the band-pass envelope at the pin. Because the pins are off until READY, the
+first clean envelope window ends one pilot period after READY whatever the filter does, so t_wake read READY
+plus one period and ready_margin_us read 1.5 to 2 us at every code and corner. The figure only showed that
+the filter had settled somewhere before that window, not how early. After the damping loop was reworked we
+could not tell from it whether the table still held.
+
+Fix: the wake benches also record node 1 against VCM, whose tone is the band-pass current divided by Gm1, and
+print filter_settle_us (release to node 1's envelope within 5 %, each one-period window taken at its centre)
+and settle_slack_us (READY less that time). The filter's settling does not depend on the table, so one
+wake_code run per code and corner gives the clocks that code needs. The table holds the largest of the three
+corners plus 10 %, at least two clocks. On the old table the 0.707 and Q = 1 codes had 1.5 to 6.5 us of slack
+at slow, and the Q = 3 codes 5 to 24.5 us.
+
+| Code | Old clocks | Needed at slow, tt, fast | New clocks |
+|---|---|---|---|
+| 50 kHz, Q = 0.707 | 27 | 25.0, 23.5, 23.0 | 28 |
+| 50 kHz, Q = 1 | 39 | 32.5, 29.5, 20.5 | 36 |
+| 50 kHz, Q = 3 | 86 | 61.5, 46.5, 56.5 | 68 |
+| 100 kHz, Q = 0.707 | 14 | 12.0, 10.0, 10.0 | 14 |
+| 100 kHz, Q = 1 | 20 | 14.0, 14.5, 14.5 | 17 |
+| 100 kHz, Q = 3 | 43 | 25.0, 35.0, 38.0 | 42 |
+| 200 kHz, Q = 0.707 | 8 | 6.5, 6.0, 6.0 | 9 |
+| 200 kHz, Q = 1 | 10 | 8.5, 8.0, 6.5 | 11 |
+| 200 kHz, Q = 3 | 22 | 17.0, 15.5, 5.0 | 19 |
+
+A first cut took the table from slow alone, where f0 is lowest, and gave 28 clocks at 100 kHz and Q = 3. The
+wake_q3 bench then missed ready_margin_q3 at fast by 3 us and met it at tt by 0.004 us, with 7.5 % and 6.8 %
+of the envelope still to come after READY. At slow the envelope overshoots and is within 5 % early. At tt and
+fast it builds up from below with about the time constant Q/(pi f0), as a resonator does when driven near its
+own f0. So every corner is run. The codes 11 gave the same figures as the codes 10. The rows of scripts/seq_settle.toml hold
+each code's slack at two clocks or more at every corner.
+
+## Power-down current too small for its unit
+
+At slow the pdown bench prints 0.002 nA of VDDA current and 1.6e-5 nA of output current, which signoff takes
+for a figure in the wrong unit and leaves unmeasured, so idd_pd and out_off_pd failed there. Both are steady
+from 5 to 15 us (1.90 and 1.93 pA over the first and last microsecond). The power-down leakage at ss and 0 C is
+that small, so the pdown bench now lists both figures as printed in their unit.
+
+## Operating points by the transient fallback
+
+The pdown bench at tt and the wake_low bench (1 uA) at tt and slow find their first operating point only
+through ngspice's transient fallback. gmin and source stepping stop on a singular matrix at an OTA node that
+floats while the OTA is powered down (G1 of OTA2 in wake_low, the source of OTA1's XON2P in pdown). Both
+benches start in power-down and read currents that are steady over their windows, so we keep their figures,
+but the node should be tied in power-down. This is not mended yet, because it lies in the OTAs.
