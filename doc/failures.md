@@ -244,7 +244,10 @@ wake_q3 bench then missed ready_margin_q3 at fast by 3 us and met it at tt by 0.
 of the envelope still to come after READY. At slow the envelope overshoots and is within 5 % early. At tt and
 fast it builds up from below with about the time constant Q/(pi f0), as a resonator does when driven near its
 own f0. So every corner is run. The codes 11 gave the same figures as the codes 10. The rows of scripts/seq_settle.toml hold
-each code's slack at two clocks or more at every corner.
+each code's slack at two clocks or more at every corner. On the new table `signoff sim scripts/seq_settle.toml
+wake_code` met them at tt, slow and fast (least slack 2.0 us, at slow), with the MO-CCCA core extracted and the
+other blocks as schematics. The envelope at the pin then stays within 2.9 % of its final value after READY
+(50 kHz, Q = 3, slow).
 
 ## Power-down current too small for its unit
 
