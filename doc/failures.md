@@ -320,3 +320,28 @@ through ngspice's transient fallback. gmin and source stepping stop on a singula
 floats while the OTA is powered down (G1 of OTA2 in wake_low, the source of OTA1's XON2P in pdown). Both
 benches start in power-down and read currents that are steady over their windows, so we keep their figures,
 but the node should be tied in power-down. This is not mended yet, because it lies in the OTAs.
+
+## Q outside its band on one mismatch sample
+
+After the VCM buffer gained and lost devices, the 30 fixed-seed samples of the acq bench are a new draw, and
+sample 18 falls below the band on two codes (0.555 at the Q = 0.707 code against 0.5656, 0.792 at the Q = 1
+code against 0.8, 2.403 at the Q = 3 code against 2.4), with f0 normal (98.1 to 98.5 kHz). The spread over the
+other 29 samples is about 4 %, and the next worst sample is 8 % low. On the earlier draw every sample was
+inside (worst 0.643, 0.910 and 2.732).
+
+An operating point of sample 18 shows the cause. OTA1's NMOS copy onto X (XOXN) carries 310 nA against 198 nA
+in its diode (XN1), so the X output, which closes the damping loop, is about 25 % stronger than the copy onto
+node 2, and Q falls by the same share on every code. All of OTA1's mirror devices are 0.4 um by 2 um
+(0.8 um2), chosen so that the X path adds little lag to the damping loop, and at 0.1 to 0.2 uA they match
+poorly.
+
+Not fixed yet. Larger mirrors alone slow the X path beyond what the node-1 compensation cancels, so the cure
+is more current in OTA1's mirrors, or the X output taken from one side of the pair in a single mirror hop,
+with the compensation sized again from the loop bench. The rows q_mismatch_0707 and q_mismatch_1 fail in CI
+until then. The same mirrors set the LP offset spread above.
+
+## Wake run at Q = 3 stopped on its time step
+
+In the CI run after the VCM buffer change, wake_q3 at tt stopped at 8.8 us with "timestep too small" at the
+photodiode anode (pa), so ready_margin_q3 and out_off_wake_q3 had no figure there. The deck now caps the step
+at 10 ns, as wake_code does, and the run gives 1.50 us of margin and 1.42 nA (signoff sim wake_q3 at tt).
