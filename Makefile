@@ -9,7 +9,7 @@ CORNER   ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq layout layout-plot test pytest signoff demo sim crossings plots clean
+.PHONY: all venv seq layout layout-plot test pytest signoff demo sim crossings plots results clean
 
 all: seq layout
 
@@ -99,3 +99,11 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# RESULTS TABLE
+# From the last `make test` (signoff run of signoff/ammof.toml); RUN names that run.
+RUN ?= the last signoff run
+results: venv
+	$(PYTHON) scripts/results_table.py --config signoff/ammof.toml \
+	    --values build/signoff/ammof/spec/values.csv --run "$(RUN)" > build/results.md
+	mv build/results.md doc/results.md

@@ -5,7 +5,7 @@ monitor-photodiode current and gives, at the same time, a low-pass current for t
 band-pass current that picks out the bias pilot tone for the modulation loop. The filter is a current-mode
 OTA-C biquad whose Q is set by a multi-output current-controlled current amplifier (MO-CCCA) built from
 square-law square-root cells, after Li, Wang, Zhu and Hu, "Universal Current-Mode Filters Based on OTA and
-MO-CCCA" (IETE Journal of Research, 2017), sections 2 and 3. It draws 13.7 to 15.1 uA from VDDA and wakes
+MO-CCCA" (IETE Journal of Research, 2017), sections 2 and 3. It draws 12.4 to 13.8 uA from VDDA and wakes
 from power-down on a fixed schedule set by a small sequencer on the 1.2 V logic supply.
 
 ```
@@ -25,39 +25,57 @@ The f0 code switches capacitor units. doc/datasheet.md describes the pins, codes
 
 ## Results
 
-Figures from `signoff run signoff/ammof.toml` on the schematic (every block as hand-written transistors, the
-sequencer as its mapped netlist in Icarus), at the corners of the specification: tt (3.3 V, 27 C),
-slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). No block is drawn yet, so no figure comes from an extracted
-layout, and no figure comes from a model.
+The figures below come from `make test` (`signoff run signoff/ammof.toml`) at commit 685874a on a clean
+clone, at the corners of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V,
+70 C). Every block ran as its hand-written schematic netlist except the MO-CCCA core, which ran as its drawn
+and extracted layout (doc/mocca_core_layout.png). signoff labels every row of the macro "met on the
+schematic", because the other blocks are not drawn; no figure comes from a model. doc/results.md holds every
+row of the specification and of the project at every corner and code, made by `make results` from the same
+run.
 
-The figures come from one run of `signoff run signoff/ammof.toml` at commit f29f604 (verdict SIGNOFF OPEN,
-5.5 minutes on 8 cores). Every row above is marked "met on the schematic" there; the rows of the drawn core,
-the model and the sequencer's own checks wait on parts that are not built, as signoff/pending lists.
-signoff notes that the benches with the sequencer (supply, pdown, wake, func) and the OTA bench reached their
-operating point only through ngspice's transient fallback. The sequenced benches start with PD high, so the
-sequencer and the level shifters begin from their reset state. The sequencer runs as its mapped netlist in
-Icarus inside ngspice, with the kit's buffers on transistors at its pins, for the reason given in
-doc/failures.md.
+That run ended in SIGNOFF FAIL. Two rows of the project missed on one of 30 mismatch samples, as
+doc/failures.md explains (OTA1's X copy), and the model, the sequencer's testbench and its flow are not built
+yet. wake_q3 stopped on its time step at tt in that run; after a 10 ns step cap it gives 1.50 us of margin
+(`signoff sim signoff/ammof.toml wake_q3 --corner tt`, later commit).
 
 | Row of the specification | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Band-pass f0, every Q code | 70 to 140 kHz | 100.4 to 104.6 | 93.9 to 95.5 | 105.1 to 114.2 |
-| Band-pass Q, Q = 0.707 code | 0.566 to 0.848 | 0.603 | 0.622 | 0.577 |
-| Band-pass Q, Q = 1 code | 0.8 to 1.2 | 0.908 | 0.919 | 0.894 |
-| Band-pass Q, Q = 3 code | 2.4 to 3.6 | 2.83 to 2.86 | 2.77 | 2.97 |
-| f0 across the Q codes (stretch) | at most 3 % | 4.1 % | 1.8 % | 8.3 % |
-| Active VDDA current, READY high, per Q code | at most 30 uA | 13.7 to 15.1 uA | | |
-| Active VDDA current (stretch) | at most 15 uA | 15.1 uA (missed) | | |
-| Power-down VDDA current | at most 100 nA | 3.1 nA | 2.9 nA | 5.1 nA |
-| Output current while powered down | at most 10 nA | 0.003 nA | 0.003 nA | 0.006 nA |
-| Output current from PD release until READY | at most 10 nA | 0.48 nA | 0.30 nA | 0.64 nA |
-| Wake-up at Q = 1, release to envelope within 5 % | at most 50 us | 47 us | 47 us | 47 us |
-| Band-pass THD, Q = 3, 20 % pilot at f0 | at most 1 % | 0.42 % | 0.37 % | 0.49 % |
-| Ring-down 60 us after the pilot stops, Q = 3 | at most 5 % | 0.24 % | 0.35 % | 0.27 % |
-| Low-pass gain spread, sigma/mean of 30 seeds | at most 0.0333 | 0.0259 | | |
-| Main function, gain error after READY, Q = 0.707 | at most 0.15 (tt), 0.3 | 0.036 | 0.022 | 0.056 |
+| Band-pass f0, every Q code, 100 kHz code | 70 to 140 kHz | 99.2 to 99.6 | 93.4 to 93.7 | 102.8 to 103.2 |
+| Band-pass Q, Q = 0.707 code | 0.566 to 0.848 | 0.710 | 0.706 | 0.716 |
+| Band-pass Q, Q = 1 code | 0.8 to 1.2 | 1.001 | 0.995 | 1.009 |
+| Band-pass Q, Q = 3 code | 2.4 to 3.6 | 3.005 | 2.927 | 3.073 |
+| f0 across the Q codes (stretch) | at most 3 % | 0.41 % | 0.35 % | 0.40 % |
+| Active VDDA current, READY high, per Q code | at most 30 uA (stretch 15 uA) | 12.4 to 13.8 uA | | |
+| Power-down VDDA current | at most 100 nA | 3.4 nA | 3.0 nA | 5.5 nA |
+| Output current while powered down | at most 10 nA | 0.003 nA | 0.003 nA | 0.003 nA |
+| Output current from PD release until READY | at most 10 nA | 1.41 nA | 1.36 nA | 1.34 nA |
+| Wake-up at Q = 1, release to envelope within 5 % | at most 50 us | 39 us | 39 us | 39 us |
+| Band-pass THD, Q = 3, 20 % pilot at f0 | at most 1 % | 0.43 % | 0.38 % | 0.49 % |
+| Ring-down 60 us after the pilot stops, Q = 3 | at most 5 % | 0.34 % | 0.47 % | 0.37 % |
+| Low-pass gain spread, sigma/mean of 30 samples | at most 0.0333 | 0.0275 | | |
+| Main function, gain error after READY, Q = 0.707 | at most 0.15 (tt), 0.3 | 0.009 | 0.018 | 0.025 |
 | Model against transistors, band-pass f0 | at most 5 % | not built | | |
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 ns | not built | | |
+
+| Row of the project | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Band-pass f0, 50 kHz code | 35 to 70 kHz | 50.0 to 50.3 | 47.0 to 47.3 | 51.9 to 52.2 |
+| Band-pass f0, 200 kHz code | 140 to 280 kHz | 195.4 to 196.0 | 184.1 to 184.8 | 202.0 to 202.9 |
+| Band-pass above the ideal biquad beyond 2 f0, every code | at most 2 dB | -0.004 dB | -0.004 dB | -0.005 dB |
+| Damping loop phase at 200 kHz, every Q code | within 35 mrad | 12.6 | 11.4 | 12.5 |
+| Damping loop magnitude at 200 kHz, every Q code | within 3 % | -1.87 % | -1.70 % | -2.26 % |
+| Damping loop peaking up to 3 MHz | at most 1 dB | 0.20 dB | 0.19 dB | 0.20 dB |
+| Q over 30 samples, Q = 0.707 code | 0.566 to 0.848 | 0.555 to 0.760 (missed) | | |
+| Q over 30 samples, Q = 1 code | 0.8 to 1.2 | 0.792 to 1.078 (missed) | | |
+| Q over 30 samples, Q = 3 code | 2.4 to 3.6 | 2.403 to 3.228 | | |
+| Nominal LP offset at the pin, less its 1 uA | within 20 nA | -1.1 nA | -0.8 nA | -8.9 nA |
+| LP offset sigma over 30 samples (goal) | at most 150 nA | 539 nA (missed) | | |
+| VCM overshoot, share of a load step | at most 20 % | 0.4 % | 10.9 % | 0.4 % |
+| Gain error at 20 uA, IREF trimmed to 0.8 uA | at most 0.3 | | 0.067 | 0.031 |
+
+The crossings of the specification's ranges (ss at 3.6 V and 0 C with 1.08 V logic, ff at 3.0 V and 70 C,
+ss at 3.0 V and 70 C, ss with bcs passives, ff with wcs passives) are run outside CI by `make crossings`;
+doc/crossings.md holds the last record, in which every binding row was met.
 
 ## Set-up
 

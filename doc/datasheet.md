@@ -3,8 +3,9 @@
 Ammof filters one monitor-photodiode current into a low-pass current for the average-power loop and a
 band-pass current for the pilot-tone loop. Both outputs sink current from the next stage's diode-connected
 PMOS loads on the host's supply, so the output current is the load's and not VDDA's. Every figure below
-names the run that made it and its source. All come from the schematic (hand-written transistor netlists
-with estimated wire loads); nothing here is extracted or from a model yet.
+names the run that made it and its source. Every block runs as its hand-written transistor netlist with
+estimated wire loads, except the MO-CCCA core, which runs as its drawn and extracted layout. No figure comes
+from a model yet.
 
 ## Pins
 
@@ -33,8 +34,8 @@ The pin voltages in this table come from the pdown bench of the run named under 
 | 01 | 100 kHz | 2 |
 | 10, 11 | 200 kHz | 1 |
 
-Nominal values, from K = n IB / 2 IA; the measured K per code is within 3 % of them (mocca_k bench, which biases the MO-CCCA from its own
-stand-in lines rather than ammof_bias, same run).
+Nominal values, from K = n IB / 2 IA. The measured K per code is within 0.8 to 1.5 % of them at tt and within
+3.8 % at every corner (mocca_k bench on ammof_bias and the extracted core, run named under Performance).
 
 | Q code | Q | K | Low-pass gain ILP/IPD at DC | ILP at IPD = 10 uA |
 |---|---|---|---|---|
@@ -73,35 +74,44 @@ With a 1 MHz clock READY rises SETTLE plus 11.5 us after PD falls, from 20.5 us 
 
 ## Performance
 
-From `signoff run signoff/ammof.toml` at commit f29f604, schematic, 100 kHz code, IPD = 10 uA unless stated.
+From `make test` (`signoff run signoff/ammof.toml`) at commit 685874a on a clean clone, 100 kHz code,
+IPD = 10 uA unless stated. doc/results.md lists every row of that run at every corner and code.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band-pass f0 over the Q codes | 100.4 to 104.6 kHz | 93.9 to 95.5 kHz | 105.1 to 114.2 kHz |
-| Q at codes 00, 01, 10 | 0.603, 0.908, 2.83 to 2.86 | 0.622, 0.919, 2.77 | 0.577, 0.894, 2.97 |
-| Band-pass gain IBP/IPD at f0 | 0.198 | 0.190 | 0.208 |
-| Band-pass THD, Q = 3, 20 % pilot at f0 | 0.42 % | 0.37 % | 0.49 % |
-| Band-pass and low-pass gain error after READY, Q = 0.707 | 3.6 % | 2.2 % | 5.6 % |
-| VDDA current, READY high, over the Q codes | 13.7 to 15.1 uA | | |
-| VDDA current in power-down, 20 uA with pilot on IPD | 3.1 nA | 2.9 nA | 5.1 nA |
-| READY after PD falls | 35.5 us | 35.5 us | 35.5 us |
-| Band-pass envelope within 5 % after PD falls, Q = 1 | 47 us | 47 us | 47 us |
+| Band-pass f0 over the Q codes, 50 kHz code | 50.0 to 50.3 kHz | 47.0 to 47.3 kHz | 51.9 to 52.2 kHz |
+| Band-pass f0 over the Q codes, 100 kHz code | 99.2 to 99.6 kHz | 93.4 to 93.7 kHz | 102.8 to 103.2 kHz |
+| Band-pass f0 over the Q codes, 200 kHz code | 195.4 to 196.0 kHz | 184.1 to 184.8 kHz | 202.0 to 202.9 kHz |
+| Q at codes 00, 01, 10 | 0.710, 1.001, 3.005 | 0.706, 0.995, 2.927 | 0.716, 1.009, 3.073 |
+| Q over 30 mismatch samples at codes 00, 01, 10 | 0.555 to 0.760, 0.792 to 1.078, 2.403 to 3.228 | | |
+| Band-pass THD, Q = 3, 20 % pilot at f0 | 0.43 % | 0.38 % | 0.49 % |
+| Band-pass and low-pass gain error after READY, Q = 0.707 | 0.9 % | 1.8 % | 2.5 % |
+| Same at 20 uA with IREF trimmed to 0.8 uA | | 6.7 % | 3.1 % |
+| VDDA current, READY high, over the Q codes | 12.4 to 13.8 uA | | |
+| VDDA current in power-down, 20 uA with pilot on IPD | 3.4 nA | 3.0 nA | 5.5 nA |
+| READY after PD falls, Q = 1 | 28.5 us | 28.5 us | 28.5 us |
+| Band-pass envelope within 5 % after PD falls, Q = 1 | 39 us | 39 us | 39 us |
 | IPD pin in power-down at 20 uA | 0.78 V | 0.85 V | 0.70 V |
 | IREF pin in power-down | 0.72 V | 0.79 V | 0.64 V |
-| Low-pass gain spread, sigma/mean, 30 seeds | 0.0259 | | |
-| Low-pass offset at the pin, sigma, 30 seeds | 275 nA | | |
+| Low-pass offset at the pin, less its 1 uA, no mismatch | -1.1 nA | -0.8 nA | -8.9 nA |
+| Low-pass gain spread, sigma/mean, 30 samples | 0.0275 | | |
+| Low-pass offset at the pin, sigma, 30 samples | 539 nA | | |
 
-The band-pass response at each Q code (same run, tt) is in bp_response.png. Above about 300 kHz the response
-at the Q = 0.707 code flattens near -20 dB (6 dB below the peak) before it falls steeply beyond 1 MHz. The
-shelf comes from the lead that the MO-CCCA uses to cancel its own delay.
+The band-pass gain at f0 is about 0.2 (-14 dB) on every code. The band-pass response on every code (same
+run, tt) is in bp_response.png. Above 2 f0 it lies at or below an ideal biquad of its own f0 and Q on every
+code and corner (stopband row), so the damping loop adds no second resonance.
 
 ![Band-pass response](bp_response.png)
 
 ## Limits of use
 
-- IREF moves every Gm together and so trims f0, but it also scales IB and IA of the MO-CCCA. Below about
-  0.8 uA of IREF the MO-CCCA clips inside the 20 uA input range. Keep IREF between 0.8 and 1.2 uA; the trim
-  range has not been characterised.
+- IREF moves every Gm together and so trims f0, but it also scales IB and IA of the MO-CCCA. Keep IREF
+  between 0.8 and 1.2 uA. At 0.8 uA a 20 uA input with a 20 % pilot still meets the main-function limit at
+  slow and fast (trim bench).
+- Q varies by about 4 % (one sigma) over mismatch, and one of 30 samples lies 21 % low on every Q code,
+  because OTA1's small output mirrors set the damping gain (see doc/failures.md). The same mirrors give the
+  low-pass offset its 539 nA spread at the pin, so the average-power loop must not rely on the 1 uA offset
+  of an untrimmed part.
 - The low-pass output mirror uses large devices for matching. A hand estimate from its gate capacitance puts
   its own pole between 100 and 300 kHz (not simulated on its own). This does not matter to an average-power
   loop, but the low-pass output is not a wideband copy of the filter's low-pass response.
