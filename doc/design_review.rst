@@ -172,10 +172,9 @@ samples on every Q code.
      - Q at the 0.707 code sits 15 % low and 3 of 30 mismatch samples fall below 0.5656, although K at
        DC is within 2 %. The lead lifts \|K\| at f0.
      - serious
-     - As F1. Every code is centred within 5 % at tt. On the current draw of 30 samples one sample is still
-       21 % low on every Q code, because OTA1's small X-copy mirrors set the damping gain. Not fixed yet.
-     - rows q_centre_* (tt, nine codes); q_mismatch_0707, q_mismatch_1, q_mismatch_3 (30 samples;
-       the first two missed)
+     - As F1. Every code is centred within 5 % at tt. OTA1's NMOS mirrors, which set the gain of the X
+       copy that closes the damping loop, are 1.8 um2, because at 0.8 um2 one sample of 30 lay 21 % low.
+     - rows q_centre_* (tt, nine codes); q_mismatch_0707, q_mismatch_1, q_mismatch_3 (30 samples)
    * - F3
      - f0 moves 4.1 % (tt) to 8.3 % (fast) across the Q codes.
      - serious

@@ -19,27 +19,27 @@ XP1F   S1F  D1   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1
 XP1FC  G1   VBPC S1F  VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 XP2F   S2F  D2   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XP2FC  G2   VBPC S2F  VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
-XN1    T1   G1   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u   $ unit W/L, so VBNC fits
+XN1    T1   G1   VSS  VSS  sg13_hv_nmos w=0.6u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u   $ unit W/L, so VBNC fits; 1.8 um2 so that the X copy, which sets the damping gain, matches the N2 copy
 XN1C   G1   VBNC T1   VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
-XN2    T2   G2   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XN2    T2   G2   VSS  VSS  sg13_hv_nmos w=0.6u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XN2C   G2   VBNC T2   VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * OUTPUT TO N2, +GM1
 XON2P  SA   D1   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XON2PC N2   VBPC SA   VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
-XON2N  TA   G2   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XON2N  TA   G2   VSS  VSS  sg13_hv_nmos w=0.6u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XON2NC N2   VBNC TA   VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * OUTPUT TO X, -GM1
 XOXP   SB   D2   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XOXPC  X    VBPC SB   VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
-XOXN   TB1  G1   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XOXN   TB1  G1   VSS  VSS  sg13_hv_nmos w=0.6u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XOXNC  X    VBNC TB1  VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * OUTPUT TO BPO, -GM1
 XOBP   SC   D2   VDDA VDDA sg13_hv_pmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XOBPC  BPO  VBPC SC   VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
-XOBN   TC   G1   VSS  VSS  sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XOBN   TC   G1   VSS  VSS  sg13_hv_nmos w=0.6u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XOBNC  BPO  VBNC TC   VSS  sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * POWER-DOWN CLAMPS

@@ -335,10 +335,14 @@ node 2, and Q falls by the same share on every code. All of OTA1's mirror device
 (0.8 um2), chosen so that the X path adds little lag to the damping loop, and at 0.1 to 0.2 uA they match
 poorly.
 
-Not fixed yet. Larger mirrors alone slow the X path beyond what the node-1 compensation cancels, so the cure
-is more current in OTA1's mirrors, or the X output taken from one side of the pair in a single mirror hop,
-with the compensation sized again from the loop bench. The rows q_mismatch_0707 and q_mismatch_1 fail in CI
-until then. The same mirrors set the LP offset spread above.
+Fix: OTA1's NMOS mirror devices (the two diodes and the copies onto N2, X and BPO) are 0.6 um by 3 um
+(1.8 um2) at the same W/L, which cuts their threshold spread by a third. The extra gate capacitance slows the
+NMOS half of the X path, and at tt it cancels part of the node-1 compensation's lead, so the loop phase at
+200 kHz fell from 12.6 to 9.2 mrad, while the magnitude at 200 kHz moved from -2.26 % to -2.48 % at fast
+(signoff sim loop and ac at tt, slow and fast). Sample 18 now reads 0.587, 0.840 and 2.543, and every sample
+is inside the band (signoff sim acq at tt). The PMOS devices stay at 0.8 um2. Sample 18 remains the outlier
+at about 17 % low, so more current in OTA1's mirrors, or an X output taken in a single mirror hop, is still
+the better cure for the Q spread and for the LP offset spread above.
 
 ## Wake run at Q = 3 stopped on its time step
 
