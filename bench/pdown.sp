@@ -9,7 +9,7 @@ Ammof in power-down, 20 uA with a 20 % pilot, clock running
 .control
 set num_threads=1
 save i(vdda) i(vibp) i(vilp) v(ipd) v(iref)
-tran 20n 15u 0 20n
+tran 20n 15u 0 10n
 meas tran idd avg i(vdda) from=5u to=15u
 meas tran lp_max max i(vilp) from=5u to=15u
 meas tran lp_min min i(vilp) from=5u to=15u

@@ -24,7 +24,7 @@ xdut vdda vddd 0 ipd iref ilp ibp clk pd f0_0 f0_1 q_0 q_1 ready ammof
 .control
 set num_threads=1
 save i(vdda) v(ready)
-tran 20n 155u 0 20n
+tran 20n 155u 0 10n
 
 * Q = 0.707, 1 and 3
 meas tran ready_0707 when v(ready)=0.5 rise=1

@@ -33,7 +33,7 @@ echo "ipd_a = $&ipd_a"
 echo "lp_offset_a = 1e-6"
 
 save i(vibp) i(vilp) v(ready) v(vddd)
-tran 20n 120u 0 20n
+tran 20n 120u 0 10n
 meas tran vddd_v find v(vddd) at=1u
 wrdata func.txt i(vibp) i(vilp) v(ready)
 .endc

@@ -13,7 +13,7 @@ set wr_vecnames
 echo "pilot_hz = 200000"
 echo "release_s = 5e-6"
 save i(vibp) i(vilp) v(ready) v(vddd) v(xdut.xanalog.n1) v(xdut.xanalog.vcm)
-tran 20n 55u 0 20n
+tran 20n 55u 0 10n
 meas tran vddd_v find v(vddd) at=1u
 wrdata wake.txt i(vibp) i(vilp) v(ready) v(xdut.xanalog.n1) v(xdut.xanalog.vcm)
 .endc

@@ -349,3 +349,7 @@ the better cure for the Q spread and for the LP offset spread above.
 In the CI run after the VCM buffer change, wake_q3 at tt stopped at 8.8 us with "timestep too small" at the
 photodiode anode (pa), so ready_margin_q3 and out_off_wake_q3 had no figure there. The deck now caps the step
 at 10 ns, as wake_code does, and the run gives 1.50 us of margin and 1.42 nA (signoff sim wake_q3 at tt).
+
+The CI run after that change stopped wake_q3_50k at fast on the same node at 8.7 us. Every sequenced bench of
+the whole macro now caps its step at 10 ns. The photodiode model's 50 ohm and 5 pF make a 0.25 ns pole at that
+node, which is what the step control trips on when the front wakes.
