@@ -35,7 +35,8 @@ run.
 
 That run ended in SIGNOFF FAIL. Two rows of the project missed on one of 30 mismatch samples, as
 doc/failures.md explains (OTA1's X copy), and the model, the sequencer's testbench and its flow are not built
-yet. wake_q3 stopped on its time step at tt in that run; after a 10 ns step cap it gives 1.50 us of margin
+yet. OTA1's NMOS mirrors were enlarged after it, and `signoff sim signoff/ammof.toml acq --corner tt` then
+gave every sample inside its band (worst 0.587, 0.840 and 2.543); the tables here are not yet made again. wake_q3 stopped on its time step at tt in that run; after a 10 ns step cap it gives 1.50 us of margin
 (`signoff sim signoff/ammof.toml wake_q3 --corner tt`, later commit).
 
 | Row of the specification | Limit | tt | slow | fast |

@@ -108,10 +108,10 @@ code and corner (stopband row), so the damping loop adds no second resonance.
 - IREF moves every Gm together and so trims f0, but it also scales IB and IA of the MO-CCCA. Keep IREF
   between 0.8 and 1.2 uA. At 0.8 uA a 20 uA input with a 20 % pilot still meets the main-function limit at
   slow and fast (trim bench).
-- Q varies by about 4 % (one sigma) over mismatch, and one of 30 samples lies 21 % low on every Q code,
-  because OTA1's small output mirrors set the damping gain (see doc/failures.md). The same mirrors give the
-  low-pass offset its 539 nA spread at the pin, so the average-power loop must not rely on the 1 uA offset
-  of an untrimmed part.
+- Q varies by about 4 % (one sigma) over mismatch. The table above is from the run before OTA1's NMOS
+  mirrors were enlarged, in which one of 30 samples lay 21 % low; after it the worst sample is 17 % low
+  (signoff sim acq at tt, see doc/failures.md). OTA1's mirrors also give the low-pass offset its spread of
+  about 540 nA at the pin, so the average-power loop must not rely on the 1 uA offset of an untrimmed part.
 - The low-pass output mirror uses large devices for matching. A hand estimate from its gate capacitance puts
   its own pole between 100 and 300 kHz (not simulated on its own). This does not matter to an average-power
   loop, but the low-pass output is not a wideband copy of the filter's low-pass response.
