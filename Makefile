@@ -101,9 +101,9 @@ clean:
 	rm -rf build
 
 # RESULTS TABLE
-# From the last `make test` (signoff run of signoff/ammof.toml); RUN names that run.
-RUN ?= the last signoff run
+# From the last `make test` (signoff run of signoff/ammof.toml). RUN must name that run and its commit.
 results: venv
+	@test -n "$(RUN)" || { echo "results: set RUN to the command and commit of the run" >&2; exit 1; }
 	$(PYTHON) scripts/results_table.py --config signoff/ammof.toml \
 	    --values build/signoff/ammof/spec/values.csv --run "$(RUN)" > build/results.md
 	mv build/results.md doc/results.md
