@@ -315,11 +315,18 @@ that small, so the pdown bench now lists both figures as printed in their unit.
 
 ## Operating points by the transient fallback
 
-The pdown bench at tt and the wake_low bench (1 uA) at tt and slow find their first operating point only
-through ngspice's transient fallback. gmin and source stepping stop on a singular matrix at an OTA node that
-floats while the OTA is powered down (G1 of OTA2 in wake_low, the source of OTA1's XON2P in pdown). Both
-benches start in power-down and read currents that are steady over their windows, so we keep their figures,
-but the node should be tied in power-down. This is not mended yet, because it lies in the OTAs.
+Every sequenced bench (supply, pdown, wake, wake_q3, wake_q3_50k, wake_low, func, trim) started in power-down
+and found its first operating point at tt and slow only through ngspice's transient fallback. gmin and
+source stepping stopped on a singular matrix at S1F of OTA2, the node between the folded-copy PMOS and its
+cascode, which are both off in power-down. A power-down clamp on that node moved the failure elsewhere
+without a named node. The kit's MOS models add no gmin at such a node, so a node held only by off devices
+has no DC path at all.
+
+Fix: the simulator options give every node 100 TOhm to ground (rshunt=1e14, at most 36 fA a node). Every
+sequenced bench at every corner now reaches its operating point directly (op runs of the CI decks of
+b2dadab). The power-down current at tt dropped from 3.4 nA to 0.07 nA
+(`signoff sim signoff/ammof.toml pdown --corner tt`), so the earlier figure came from nodes still
+discharging from the fallback's starting point.
 
 ## Q outside its band on one mismatch sample
 
