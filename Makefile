@@ -9,7 +9,7 @@ CORNER   ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq layout layout-plot test pytest signoff demo sim crossings plots results clean
+.PHONY: all venv seq seq-tb flow layout layout-plot test pytest signoff demo sim crossings plots results clean
 
 all: seq layout
 
@@ -37,6 +37,14 @@ build/seq/ammof_seq.vvp: sim/ammof_seq_cosim.v build/seq/ammof_seq_flat.v
 	iverilog -o $@ $^
 build/seq/ammof_seq_cosim.spice: build/seq/ammof_seq.vvp scripts/seq_cosim_spice.py
 	python3 scripts/seq_cosim_spice.py $< $@
+
+# SEQUENCER TESTBENCH AND FLOW
+# The testbench runs on the RTL and on the mapped netlist, the reset test on the mapped netlist. The flow
+# places and routes the mapped netlist in build/flow.
+seq-tb: build/seq/ammof_seq.json
+	scripts/seq_tb.sh
+flow: build/seq/ammof_seq.json
+	scripts/flow_seq.sh
 
 # MO-CCCA CORE LAYOUT
 # The kit's PCells need KLayout's own Python, which the virtual environment does not hold.

@@ -353,3 +353,14 @@ at 10 ns, as wake_code does, and the run gives 1.50 us of margin and 1.42 nA (si
 The CI run after that change stopped wake_q3_50k at fast on the same node at 8.7 us. Every sequenced bench of
 the whole macro now caps its step at 10 ns. The photodiode model's 50 ohm and 5 pF make a 0.25 ns pole at that
 node, which is what the step control trips on when the front wakes.
+
+## Sequencer flow stopped in hold repair
+
+The first run of the sequencer through the stock OpenROAD flow put a 1 ns clock uncertainty on setup and
+hold alike. 25 register inputs then missed hold by up to 0.88 ns at the fast corner, and the clock-tree step
+inserted 101 hold buffers, grew the cell area by 60 % and stopped at the resizer's buffer limit (RSZ-0060).
+A hold check launches and captures on the same clock edge, so the period jitter that the uncertainty stands
+for does not apply to it.
+
+Fix: the uncertainty applies to setup only. The 5 % derate and the flow's 0.1 ns hold margin cover hold, no
+hold buffer is needed, and the worst hold slack after routing is 0.115 ns at the fast corner.
