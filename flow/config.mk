@@ -17,7 +17,6 @@ export HOLD_SLACK_MARGIN = 0.1
 # FLOORPLAN
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
-export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
 # CLOCK TREE
 # The kit's fanout limit of 8 binds the tree as well.
@@ -25,5 +24,4 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # ROUTING
-export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
