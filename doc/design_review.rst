@@ -89,7 +89,8 @@ First reading
      - minor
      - Codes are loaded only from two equal synchronised samples, and only while the integrators are
        held in reset. Codes 11 repeat codes 10.
-     - seq_tb (pending)
+     - seq_tb bench (row seq_bench): code changes while PD is high, at every clock of BIAS with
+       one-clock glitches, and while awake, on the RTL and the mapped netlist, every code 11 included
    * - M4
      - The cells run in moderate inversion, so K is about 5 % high at K = 1.
      - minor
