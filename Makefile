@@ -9,9 +9,10 @@ CORNER   ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq layout layout-plot test pytest signoff demo sim crossings plots results clean
+.PHONY: all venv seq layout layout-plot model test pytest signoff demo sim crossings plots results clean
+.PHONY: model-thd model-selectivity model-lpstep
 
-all: seq layout
+all: seq layout model
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.done
@@ -49,6 +50,12 @@ build/layout/ammof_mocca_core.gds: scripts/layout_mocca_core.py scripts/layout_r
 	cat build/layout/ammof_mocca_core.rules.txt
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/ammof_mocca_core.gds doc/mocca_core_layout.png
+
+# VERILOG-A MODEL
+model: build/model/ammof_filter.osdi
+build/model/ammof_filter.osdi: model/ammof_filter.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

@@ -100,11 +100,31 @@ foreach code 0707 1 3
   echo "mag_200k_pct = $&mag_200k_pct"
 
   * the loop alone, core output held; the difference is the core's own capacitance on node 1
+  * The model takes the loop alone, because its node capacitance holds the core's output and the trim.
   alter vloop acmag=0
   ac dec 40 1k 3meg
   let lone = i(vloop)
   let hl = mag(lone/real(lone[0]))
+  let hlp = ph(lone/real(lone[0]))
   meas ac lmax max hl
+  meas ac lph50 find hlp at=50k
+  meas ac lph100 find hlp at=100k
+  meas ac lph200 find hlp at=200k
+  meas ac lm50 find hl at=50k
+  meas ac lm100 find hl at=100k
+  meas ac lm200 find hl at=200k
+  let lone_ph_50k_mrad = 1000*lph50
+  let lone_ph_100k_mrad = 1000*lph100
+  let lone_ph_200k_mrad = 1000*lph200
+  let lone_mag_50k_pct = 100*(lm50 - 1)
+  let lone_mag_100k_pct = 100*(lm100 - 1)
+  let lone_mag_200k_pct = 100*(lm200 - 1)
+  echo "lone_ph_50k_mrad = $&lone_ph_50k_mrad"
+  echo "lone_ph_100k_mrad = $&lone_ph_100k_mrad"
+  echo "lone_ph_200k_mrad = $&lone_ph_200k_mrad"
+  echo "lone_mag_50k_pct = $&lone_mag_50k_pct"
+  echo "lone_mag_100k_pct = $&lone_mag_100k_pct"
+  echo "lone_mag_200k_pct = $&lone_mag_200k_pct"
   let limag = imag(lone)
   meas ac lim1 find limag at=1meg
   let peak_db = 20*log10(lmax)

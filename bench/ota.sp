@@ -93,6 +93,21 @@ let lag2_n1_mrad = -1000*ph(-i(vo21))
 let lag2_lpo_mrad = -1000*ph(-i(vo2l))
 print lag1_n2_mrad lag1_x_mrad lag1_bpo_mrad lag2_n1_mrad lag2_lpo_mrad
 
+* OUTPUT LAG AT THE 50 AND 200 KHZ CODES
+foreach f 50 200
+ac lin 1 {$f}k {$f}k
+let lag1_n2 = -1000*ph(i(vo12))
+let lag1_x = -1000*ph(-i(vo1x))
+let lag1_bpo = -1000*ph(-i(vo1b))
+let lag2_n1 = -1000*ph(-i(vo21))
+let lag2_lpo = -1000*ph(-i(vo2l))
+echo "lag1_n2_{$f}k_mrad = $&lag1_n2"
+echo "lag1_x_{$f}k_mrad = $&lag1_x"
+echo "lag1_bpo_{$f}k_mrad = $&lag1_bpo"
+echo "lag2_n1_{$f}k_mrad = $&lag2_n1"
+echo "lag2_lpo_{$f}k_mrad = $&lag2_lpo"
+end
+
 * OUTPUT RESISTANCE AT N2 AND N1
 alter @vin1[acmag] = 0
 alter @vin2[acmag] = 0

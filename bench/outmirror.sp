@@ -26,7 +26,7 @@ xbias vdda 0 iref en enb vbn vbnc vbp vbpc vcm ammof_bias
 
 * LOW-PASS RATIO, OFFSETS PARKED
 vdd1 vdd1 0 {vdd}
-iin1 src in1 0.3u
+iin1 src in1 dc 0.3u ac 1
 x1 vdd1 0 in1 out1 oenb_on enb vbp vbpc vdd1 vdd1 ammof_outmirror
 vm1 ld1 out1 0
 xl1 ld1 ld1 host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -46,10 +46,16 @@ xl3 ld3 ld3 host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * BAND-PASS RATIO, OFFSETS PARKED
 vdd4 vdd4 0 {vdd}
-iin4 src in4 0.3u
+iin4 src in4 dc 0.3u ac 1
 x4 vdd4 0 in4 out4 oenb_on enb vbp vbpc vdd4 vdd4 ammof_outmirror_bp
 vm4 ld4 out4 0
 xl4 ld4 ld4 host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* BAND-PASS OFFSET AS WIRED IN THE MACRO, NO INPUT
+vdd6 vdd6 0 {vdd}
+x6 vdd6 0 in6 out6 oenb_on enb vbp vbpc in6 in6 ammof_outmirror_bp
+vm6 ld6 out6 0
+xl6 ld6 ld6 host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * BAND-PASS SWITCHED OFF
 vdd5 vdd5 0 {vdd}
@@ -75,8 +81,19 @@ let ratio_03 = io3/0.3u
 let ratio_06 = io6/0.6u
 let bp_ratio_03 = i(vm4)[0]/0.3u
 let lp_offset_out_ua = 1e6*i(vm2)[0]
+let bp_offset_out_ua = 1e6*i(vm6)[0]
 let out_off_na = 1e9*max(abs(i(vm3)[0]), abs(i(vm5)[0]))
-print ratio_01 ratio_03 ratio_06 vin6 bp_ratio_03 lp_offset_out_ua out_off_na
+print ratio_01 ratio_03 ratio_06 vin6 bp_ratio_03 lp_offset_out_ua bp_offset_out_ua out_off_na
+
+* MIRROR POLES AT 0.3 UA
+ac dec 20 1k 100meg
+let hlp = mag(i(vm1))/mag(i(vm1)[0])
+let hbp = mag(i(vm4))/mag(i(vm4)[0])
+meas ac lp_pole when hlp=0.7071
+meas ac bp_pole when hbp=0.7071
+let lp_pole_khz = 1e-3*lp_pole
+let bp_pole_khz = 1e-3*bp_pole
+print lp_pole_khz bp_pole_khz
 
 * SUPPLY CURRENT FROM A TRANSIENT
 * The low-pass mirror as wired in the macro: replica, one offset unit, and the dump while switched off.
