@@ -57,6 +57,13 @@ build/model/ammof_filter.osdi: model/ammof_filter.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# MODEL RECORDS
+# Too long for CI. Each runs the model with the parameters that one model command run wrote (MODEL_RUN) and
+# writes its section of doc/model_records.md, with the commit, also when it fails.
+MODEL_RUN ?= build/run_model_tt/spec/model/tt
+model-thd model-selectivity model-lpstep: model-%: venv model
+	$(PYTHON) -m ammof_meas.records $* --run $(MODEL_RUN) --record-file doc/model_records.md --out build/records
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 

@@ -203,30 +203,34 @@ def instance_line(name, nodes, parameters):
     return "\n".join(rows)
 
 
-def fixture_lines(suffix, model_line):
-    """The ac bench's photodiode and next-stage loads around one model instance."""
+def fixture_lines(suffix, model_line, loads=True):
+    """The ac bench's photodiode and next-stage loads around one model instance; without loads, plain sources."""
     s = suffix
-    return f"""vcath{s} cath{s} 0 3.3
+    lines = f"""vcath{s} cath{s} 0 3.3
 ipdc{s} cath{s} pa{s} dc {{ipd_dc}} ac 1
 cpj{s} pa{s} cath{s} 5p
 rpsh{s} pa{s} cath{s} 100meg
 rps{s} pa{s} ipd{s} 50
 {model_line}
-xplp{s} lpl{s} lpl{s} host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+"""
+    if loads:
+        return lines + f"""xplp{s} lpl{s} lpl{s} host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vilp{s} lpl{s} ilp{s} 0
 xpbp{s} bpl{s} bpl{s} host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vibp{s} bpl{s} ibp{s} 0
 """
+    return lines + f"vilp{s} host ilp{s} 0\nvibp{s} host ibp{s} 0\n"
 
 
-def model_deck(parameters, header, osdi, analysis, writes, ipd_dc=10e-6, sources=None):
+def model_deck(parameters, header, osdi, analysis, writes, ipd_dc=10e-6, sources=None, loads=True):
     """One deck with a model instance for each entry of parameters {suffix: {name: value}}."""
-    parts = ["Ammof filter model", ".control", f"pre_osdi {osdi}", ".endc", f'.include "{header}"',
-             f".param ipd_dc={ipd_dc:g}", ".model ammof_filter_model ammof_filter", "vhost host 0 3.3"]
+    parts = ["Ammof filter model", ".control", f"pre_osdi {osdi}", ".endc"]
+    parts += [f'.include "{header}"'] if header else []
+    parts += [f".param ipd_dc={ipd_dc:g}", ".model ammof_filter_model ammof_filter", "vhost host 0 3.3"]
     for suffix, values in parameters.items():
         parts.append(f"* INSTANCE {suffix}")
         parts.append(fixture_lines(f"_{suffix}", instance_line(f"nfilter_{suffix}", f"ipd_{suffix} ilp_{suffix} "
-                                                                f"ibp_{suffix} 0", values)))
+                                                                f"ibp_{suffix} 0", values), loads))
         if sources and suffix in sources:
             parts.append(sources[suffix])
     parts += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
