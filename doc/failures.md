@@ -353,3 +353,19 @@ at 10 ns, as wake_code does, and the run gives 1.50 us of margin and 1.42 nA (si
 The CI run after that change stopped wake_q3_50k at fast on the same node at 8.7 us. Every sequenced bench of
 the whole macro now caps its step at 10 ns. The photodiode model's 50 ohm and 5 pF make a 0.25 ns pole at that
 node, which is what the step control trips on when the front wakes.
+
+## Node admittance bench reached its operating point through the transient fallback
+
+The first cnode bench fed X from the photodiode fixture and the front, and held node 2 where OTA2 takes the
+whole of the MO-CCCA's DC on node 1. At tt its operating points at the Q = 0.707 code went through the
+transient fallback. The photodiode anode starts at NaN in the first Newton step, and gmin stepping then
+ends on a singular matrix. With X fed from a 200 nA source behind 1 GOhm, as in mocca_k, the anode is gone,
+but the operating point still fails in gmin and source stepping whenever node 2 sits within about 2 nA of
+the balance, and converges directly a little further off (runs in build/run_cnode_tt at tt, by hand).
+
+Fix: the bench moves node 2 until OTA2 takes all but 20 nA of the DC, which is 200, 141 and 47 nA at the
+three Q codes. The node capacitances moved by less than 0.01 % against
+a run with node 2 on VCM, and every operating point of the bench now converges by gmin stepping at tt, slow
+and fast (signoff sim model at the three corners, commit bc0d47e). The model command fails if any of its
+runs falls back to a transient operating point.
+
