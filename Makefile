@@ -9,9 +9,10 @@ CORNER   ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq seq-tb flow layout layout-plot test pytest signoff demo sim crossings plots results clean
+.PHONY: all venv seq seq-tb flow layout layout-plot model test pytest signoff demo sim crossings plots results clean
+.PHONY: model-thd model-selectivity model-lpstep
 
-all: seq layout
+all: seq layout model
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.done
@@ -57,6 +58,19 @@ build/layout/ammof_mocca_core.gds: scripts/layout_mocca_core.py scripts/layout_r
 	cat build/layout/ammof_mocca_core.rules.txt
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/ammof_mocca_core.gds doc/mocca_core_layout.png
+
+# VERILOG-A MODEL
+model: build/model/ammof_filter.osdi
+build/model/ammof_filter.osdi: model/ammof_filter.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# MODEL RECORDS
+# Too long for CI. Each runs the model with the parameters that one model command run wrote (MODEL_RUN) and
+# writes its section of doc/model_records.md, with the commit, also when it fails.
+MODEL_RUN ?= build/run_model_tt/spec/model/tt
+model-thd model-selectivity model-lpstep: model-%: venv model
+	$(PYTHON) -m ammof_meas.records $* --run $(MODEL_RUN) --record-file doc/model_records.md --out build/records
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

@@ -371,3 +371,19 @@ for does not apply to it.
 
 Fix: the uncertainty applies to setup only. The 5 % derate and the flow's 0.1 ns hold margin cover hold, no
 hold buffer is needed, and the worst hold slack after routing is 0.115 ns at the fast corner.
+
+## Node admittance bench reached its operating point through the transient fallback
+
+The first cnode bench fed X from the photodiode fixture and the front, and held node 2 where OTA2 takes the
+whole of the MO-CCCA's DC on node 1. At tt its operating points at the Q = 0.707 code went through the
+transient fallback. The photodiode anode starts at NaN in the first Newton step, and gmin stepping then
+ends on a singular matrix. With X fed from a 200 nA source behind 1 GOhm, as in mocca_k, the anode is gone,
+but the operating point still fails in gmin and source stepping whenever node 2 sits within about 2 nA of
+the balance, and converges directly a little further off (runs in build/run_cnode_tt at tt, by hand).
+
+Fix: the bench moves node 2 until OTA2 takes all but 20 nA of the DC, which is 200, 141 and 47 nA at the
+three Q codes. The node capacitances moved by less than 0.01 % against
+a run with node 2 on VCM, and every operating point of the bench now converges by gmin stepping at tt, slow
+and fast (signoff sim model at the three corners, commit bc0d47e). The model command fails if any of its
+runs falls back to a transient operating point.
+
