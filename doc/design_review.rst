@@ -57,9 +57,11 @@ First reading
      - Drawn C1 and C2 miss the capacitor corner and the node parasitics, so the model would miss f0
        by up to 17 %.
      - serious
-     - The model is to take the effective node capacitance per f0 code from an admittance bench at
-       the same corner. The model is not built yet.
-     - capbank bench; row model_f0 (pending)
+     - The model takes each integrator node's capacitance per f0 code from the cnode admittance bench,
+       with every device on the node biased, and each OTA output's lag at f0 from the ota bench, both
+       run by the model command at the same corner.
+     - cnode bench (stretch rows c_n1 and c_n2 per f0 code); model command bench, row model_f0 at
+       every corner
    * - R7
      - NMOS cell mismatch and the MO-CCCA mirrors bring the LP gain spread to 3.4 % against 3.33 %.
      - serious
