@@ -9,7 +9,8 @@ CORNER   ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq layout layout-plot test pytest signoff demo sim crossings plots results clean
+.PHONY: all venv seq layout layout-plot test pytest signoff demo sim crossings plots results clean \
+        curves pilot-sweep codes row-table
 
 all: seq layout
 
@@ -97,6 +98,41 @@ crossings: venv
 plots: venv
 	$(PYTHON) scripts/plot_response.py build/signoff/ammof/spec/ac/tt doc/bp_response.png
 
+# DATASHEET RUNS
+# Outside CI, like the crossings. Each target keeps its runs under build/datasheet and writes doc/ only when
+# every run gave its figures.
+DATASHEET     := signoff/datasheet/ammof_datasheet.toml
+SHEET_RUNS    := build/datasheet
+SHEET_CORNERS := tt,slow,fast
+SHEET_SIM     := signoff sim $(DATASHEET)
+
+curves: venv all
+	$(SHEET_SIM) transfer --corner tt --out $(SHEET_RUNS)/curves_transfer
+	$(SHEET_SIM) wake --corner tt --out $(SHEET_RUNS)/curves_wake
+	$(SHEET_SIM) ac --corner tt --out $(SHEET_RUNS)/curves_ac
+	$(PYTHON) scripts/plot_curves.py --transfer $(SHEET_RUNS)/curves_transfer/spec/transfer/tt \
+	    --wake $(SHEET_RUNS)/curves_wake/spec/wake/tt --out doc
+	$(PYTHON) scripts/plot_response.py $(SHEET_RUNS)/curves_ac/spec/ac/tt doc/bp_response.png
+
+PILOT_RUN := $(SHEET_SIM) pilot --corner $(SHEET_CORNERS) -j 2 --out $(SHEET_RUNS)/pilot
+
+pilot-sweep: venv all
+	$(PILOT_RUN)
+	$(PYTHON) scripts/datasheet_tables.py pilot --pilot $(SHEET_RUNS)/pilot/spec/pilot \
+	    --corners $(SHEET_CORNERS) --command "make pilot-sweep ($(PILOT_RUN))" > $(SHEET_RUNS)/pilot_sweep.md
+	mv $(SHEET_RUNS)/pilot_sweep.md doc/pilot_sweep.md
+
+CODES_SUPPLY   := $(SHEET_SIM) supply_codes --corner $(SHEET_CORNERS) -j 2 --out $(SHEET_RUNS)/supply_codes
+CODES_TRANSFER := $(SHEET_SIM) transfer --corner $(SHEET_CORNERS) -j 2 --out $(SHEET_RUNS)/transfer
+
+codes: venv all
+	$(CODES_SUPPLY)
+	$(CODES_TRANSFER)
+	$(PYTHON) scripts/datasheet_tables.py codes --supply $(SHEET_RUNS)/supply_codes/spec/supply_codes \
+	    --transfer $(SHEET_RUNS)/transfer/spec/transfer --corners $(SHEET_CORNERS) \
+	    --command "make codes ($(CODES_SUPPLY); $(CODES_TRANSFER))" > $(SHEET_RUNS)/codes.md
+	mv $(SHEET_RUNS)/codes.md doc/codes.md
+
 clean:
 	rm -rf build
 
@@ -107,3 +143,10 @@ results: venv
 	$(PYTHON) scripts/results_table.py --config signoff/ammof.toml \
 	    --values build/signoff/ammof/spec/values.csv --run "$(RUN)" > build/results.md
 	mv build/results.md doc/results.md
+
+# The datasheet's row table, each row with its source, from the same run.
+row-table: venv
+	@test -n "$(RUN)" || { echo "row-table: set RUN to the command and commit of the run" >&2; exit 1; }
+	$(PYTHON) scripts/results_table.py --config signoff/ammof.toml --datasheet \
+	    --values build/signoff/ammof/spec/values.csv --run "$(RUN)" > build/row_table.md
+	mv build/row_table.md doc/row_table.md

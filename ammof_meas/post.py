@@ -152,7 +152,96 @@ def acq(folder):
     return ac(folder, ("100",))
 
 
-BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "func": func}
+# DATASHEET BENCHES
+# Run outside CI from their own configuration; the plots read the same files through these functions.
+TRANSFER_CURRENTS_UA = (1, 2, 3, 5, 7, 10, 14, 20)
+PILOT_SHARE = 0.2
+PILOT_PERIODS = 4
+
+
+def gain_at(frequency, response, at):
+    """Magnitude of a response at one frequency, interpolated in log-frequency and log-magnitude."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:g} Hz lies outside the sweep")
+    if np.any(magnitude <= 0):
+        raise MeasurementError("response has a zero")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(magnitude))))
+
+
+def dc_point(sweep, output, at):
+    """Output of a DC sweep at one swept value, which must be a point of the sweep."""
+    index = int(np.argmin(np.abs(sweep - at)))
+    if abs(sweep[index] - at) > 1e-3 * max(abs(at), 1e-9):
+        raise MeasurementError(f"the sweep has no point at {at:g}")
+    return float(output[index])
+
+
+def lp_transfer(folder, code):
+    """Photodiode current and low-pass output of one Q code's DC sweep."""
+    data = read(Path(folder) / f"lp_q{code}.txt")
+    return column(data, "i-sweep"), column(data, "i(vilp)")
+
+
+def bp_response(folder, code, current_ua):
+    data = read(Path(folder) / f"bp_q{code}_i{current_ua}.txt")
+    return column(data, "frequency"), column(data, "i(vibp)")
+
+
+def transfer(folder):
+    """Per Q code at the 100 kHz code: low-pass gain, setpoint and offset, and band-pass gain at f0 against IPD.
+
+    f0 is taken at 10 uA and held, as the pilot's frequency is, while the average moves.
+    """
+    figures = []
+    for code in Q_CODES:
+        sweep, lp = lp_transfer(folder, code)
+        gain = (dc_point(sweep, lp, 12e-6) - dc_point(sweep, lp, 8e-6)) / 4e-6
+        figures += [(f"lp_gain_{code}", gain),
+                    (f"lp_ua_{code}", dc_point(sweep, lp, 10e-6) * 1e6),
+                    (f"lp_offset_na_{code}", (dc_point(sweep, lp, 0.0) - 1e-6) * 1e9)]
+        f0, _ = signals.bandpass_f0_q(*bp_response(folder, code, 10))
+        figures.append((f"f0_khz_{code}", f0 / 1e3))
+        for current in TRANSFER_CURRENTS_UA:
+            figures.append((f"bp_gain_{current}ua_{code}", gain_at(*bp_response(folder, code, current), f0)))
+    return figures
+
+
+def pilot(folder):
+    """Band-pass pilot gain at 1 uA on every code, by transient and small signal, against 10 uA.
+
+    The deck finds f0 at 10 uA and drives the pilot there; the same f0 is found again here from the file
+    and must agree, so that a stale measure in the deck cannot pass unseen.
+    """
+    figures = []
+    for f0_code in F0_CODES:
+        for code in Q_CODES:
+            tag = f"{f0_code}_{code}"
+            data = read(Path(folder) / f"ac10_f{f0_code}_q{code}.txt")
+            frequency, response = column(data, "frequency"), column(data, "i(vibp)")
+            f0, _ = signals.bandpass_f0_q(frequency, response)
+            driven = logged(folder, f"pilot_hz_f{f0_code}_q{code}")
+            if abs(driven / f0 - 1) > 0.005:
+                raise MeasurementError(f"code {tag}: pilot driven at {driven:g} Hz, f0 is {f0:g} Hz")
+            start = logged(folder, f"start_s_f{f0_code}_q{code}")
+
+            low = read(Path(folder) / f"ac1_f{f0_code}_q{code}.txt")
+            ac_1ua = gain_at(column(low, "frequency"), column(low, "i(vibp)"), driven)
+            ac_10ua = gain_at(frequency, response, driven)
+
+            wave = read(Path(folder) / f"pilot_f{f0_code}_q{code}.txt")
+            amplitude = abs(signals.tone(column(wave, "time"), column(wave, "i(vibp)"), driven, start,
+                                         PILOT_PERIODS))
+            transient = amplitude / (PILOT_SHARE * 1e-6)
+            figures += [(f"f0_khz_{tag}", f0 / 1e3), (f"pilot_gain_{tag}", transient),
+                        (f"ac_gain_1ua_{tag}", ac_1ua), (f"ac_gain_10ua_{tag}", ac_10ua),
+                        (f"pilot_ratio_{tag}", transient / ac_10ua)]
+    return figures
+
+
+BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "func": func,
+           "transfer": transfer, "pilot": pilot}
 
 
 def main(argv):
