@@ -67,7 +67,7 @@ def wake(folder, output, source):
     output_axis.legend(fontsize=7, loc="upper left")
     for axis in (logic_axis, output_axis):
         axis.grid(True, linewidth=0.3)
-    logic_axis.set_title(f"Wake-up, Q = 1, 100 kHz code, 10 uA with a 20 % pilot, tt, {source}", fontsize=9)
+    logic_axis.set_title(f"Wake-up, Q = 1, 100 kHz code, 10 uA with a 20 % pilot, tt\n{source}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

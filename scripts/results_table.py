@@ -188,7 +188,8 @@ def datasheet(rows, benches, found, corners, runs, run):
 
     header = ["| Row | About | Limit | Unit | " + " | ".join(corners) + " | Source |",
               "|---|---|---|---|" + "---|" * len(corners) + "---|"]
-    out = [f"Figures of {run}. A range is the least and greatest figure over the codes, or over the mismatch",
+    out = ["# Row table", "",
+           f"Figures of {run}. A range is the least and greatest figure over the codes, or over the mismatch",
            "samples, that the row takes. An empty cell is a corner that the row does not take.", "",
            "Rows of the specification:", "", *header, *sections["specification"], "",
            "Rows of the project:", "", *header, *sections["project"]]

@@ -121,6 +121,7 @@ def line_of(text, name):
 
 def test_datasheet_known_table(project):
     text, missing = table(project)
+    assert text.startswith("# Row table\n")
     assert "signoff run at abc1234" in text
     cells = [cell.strip() for cell in line_of(text, "bp_f0").split("|")[1:-1]]
     assert cells[2:] == ["70 to 140", "kHz", "99.3 to 99.6", "93.5", "103.2", "schematic, extracted ammof_mocca_core"]

@@ -353,3 +353,14 @@ at 10 ns, as wake_code does, and the run gives 1.50 us of margin and 1.42 nA (si
 The CI run after that change stopped wake_q3_50k at fast on the same node at 8.7 us. Every sequenced bench of
 the whole macro now caps its step at 10 ns. The photodiode model's 50 ohm and 5 pF make a 0.25 ns pole at that
 node, which is what the step control trips on when the front wakes.
+
+## Low-pass offset at the Q = 1 code
+
+The transfer bench prints the low-pass offset at the pin on every Q code, without mismatch. The Q = 0.707 and
+Q = 3 codes lie within 10 nA at tt, slow and fast, but the Q = 1 code gives -15.6 nA (tt), -11.8 nA (slow) and
+-27.2 nA (fast), from `make codes` at 13f7773 (schematic with the extracted core). The project's nominal-offset
+row runs the Q = 0.707 code alone, so it did not show this. The Q = 1 code is the only one with IA high and the
+full output mirror ratio. The cause has not been traced.
+
+Not fixed. The mismatch spread of the same offset is 467 nA (sigma), so the average-power loop cannot rely on
+the nominal offset of any code. The datasheet gives the figure per code.
