@@ -387,3 +387,13 @@ a run with node 2 on VCM, and every operating point of the bench now converges b
 and fast (signoff sim model at the three corners, commit bc0d47e). The model command fails if any of its
 runs falls back to a transient operating point.
 
+## Low-pass offset at the Q = 1 code
+
+The transfer bench prints the low-pass offset at the pin on every Q code, without mismatch. The Q = 0.707 and
+Q = 3 codes lie within 10 nA at tt, slow and fast, but the Q = 1 code gives -15.6 nA (tt), -11.8 nA (slow) and
+-27.2 nA (fast), from `make codes` at 13f7773 (schematic with the extracted core). The project's nominal-offset
+row runs the Q = 0.707 code alone, so it did not show this. The Q = 1 code is the only one with IA high and the
+full output mirror ratio. The cause has not been traced.
+
+Not fixed. The mismatch spread of the same offset is 467 nA (sigma), so the average-power loop cannot rely on
+the nominal offset of any code. The datasheet gives the figure per code.
