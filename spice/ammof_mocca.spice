@@ -6,7 +6,7 @@ xmpb2 pb2 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
 xmpb3 pb3 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
 xmpb4 pb4 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
 xmpb5 pb5 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
-xmpb6 pb6 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
+xmpb6 pb6 VBP VDDA VDDA sg13_hv_pmos w=0.985u l=10u as=0.49p ad=0.49p ps=2.97u pd=2.97u  $ 1.5 nA short: centres the LP offset of the three Q codes
 xmcb1 D VBPC pb1 VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u      $ bias cascode
 xmcb2 D VBPC pb2 VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 xmcb3 D VBPC pb3 VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u

@@ -389,11 +389,19 @@ runs falls back to a transient operating point.
 
 ## Low-pass offset at the Q = 1 code
 
-The transfer bench prints the low-pass offset at the pin on every Q code, without mismatch. The Q = 0.707 and
-Q = 3 codes lie within 10 nA at tt, slow and fast, but the Q = 1 code gives -15.6 nA (tt), -11.8 nA (slow) and
+The transfer bench printed the low-pass offset at the pin on every Q code, without mismatch. The Q = 0.707 and
+Q = 3 codes lay within 10 nA at tt, slow and fast, but the Q = 1 code gave -15.6 nA (tt), -11.8 nA (slow) and
 -27.2 nA (fast), from `make codes` at 13f7773 (schematic with the extracted core). The project's nominal-offset
-row runs the Q = 0.707 code alone, so it did not show this. The Q = 1 code is the only one with IA high and the
-full output mirror ratio. The cause has not been traced.
+row ran the Q = 0.707 code alone, so it did not show this.
 
-Not fixed. The mismatch spread of the same offset is 467 nA (sigma), so the average-power loop cannot rely on
-the nominal offset of any code. The datasheet gives the figure per code.
+The MO-CCCA's own output with no input current, which the mocca_k bench prints as ioff_na, is 1.31, 2.62 and
+1.25 nA at the three Q codes at tt (0.67, 1.68, 0.79 at slow, 2.71, 4.36, 2.31 at fast). The step from the
+Q = 0.707 to the Q = 1 code is the core's, about 0.2 % of its larger cell currents at IA high and the full
+output ratio, and times the output mirror's 10 it is the 13 to 17 nA seen at the pin. The Q = 3 code cuts the
+output ratio to a third, so it stays small there.
+
+Fix: the lpgain bench prints the offset at every Q code, with a binding row each. One of the six IB units
+that feed the MO-CCCA's input follower is 1.5 % narrower, so IB into X is 1.5 nA short, which acts as a
+1.5 nA input current and moves the pin offset by K times 15 nA. The three codes now lie between -16.5 and
++12.2 nA at tt, slow and fast (signoff sim lpgain at each corner, no mismatch), against 20 nA. The core's step
+itself is not cured, because that needs a change in the drawn core.
