@@ -83,9 +83,9 @@ First reading
    * - M2
      - At 1 uA the front input pole cannot stay above 5 f0 on the 200 kHz code.
      - minor
-     - The rule holds at 10 uA on the 100 kHz code. The datasheet is to give the pilot gain at 1 uA
-       for each code.
-     - datasheet sweep (not run yet)
+     - The rule holds at 10 uA on the 100 kHz code. The datasheet gives the pilot gain at 1 uA for
+       each code, up to 12 % below the 10 uA gain on the 200 kHz code at fast.
+     - make pilot-sweep (record Pilot gain at 1 uA, tt, slow and fast)
    * - M3
      - Bit-by-bit synchronisation can show a wrong Q code for one clock.
      - minor
@@ -136,7 +136,8 @@ Second reading
      - The Q code is sampled with the f0 code while the integrators are held in reset after PD falls,
        and held while awake. A new code takes effect only through a power-down cycle, with READY low
        across it. The datasheet gives the LP gain of each Q code.
-     - rtl/ammof_seq.sv; seq_tb code-change cases (pending)
+     - rtl/ammof_seq.sv; seq_tb bench (row seq_bench), code changes while awake held until the next
+       power-down
    * - S2
      - Trimming f0 down with IREF also lowers IB and IA, so the MO-CCCA clips below 20 uA.
      - serious

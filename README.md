@@ -80,14 +80,28 @@ doc/crossings.md holds the last record, in which every binding row was met.
 
 ## Set-up
 
-Two commands do all the set-up on a machine with the kit, ngspice, Yosys, Icarus and signoff installed:
+Two commands do all the set-up on a machine with the kit, ngspice, OpenVAF, Yosys, Icarus, OpenROAD with its
+flow scripts ($FLOW_HOME) and signoff installed:
 
 ```
 make demo    # the whole macro at the typical corner: the func bench through signoff sim
 make test    # measurement tests, then signoff run on every configuration, then the pending list
 ```
 
-`make sim BENCH=ac CORNER=slow` runs one bench at one corner.
+`make sim BENCH=ac CORNER=slow` runs one bench at one corner. `make seq-tb` and `make flow` run the
+sequencer's testbench and its stock OpenROAD flow alone.
+
+Records too long for CI are make targets, each writing its record under doc/ with the command and commit
+that made it:
+
+| Target | Record |
+|---|---|
+| `make crossings` | doc/crossings.md, each block's shortest bench at the crossings of the specification's ranges |
+| `make codes` | doc/codes.md, READY time, active current and LP gain and offset per code |
+| `make pilot-sweep` | doc/pilot_sweep.md, the band-pass pilot gain at 1 uA on every code |
+| `make curves` | doc/transfer.png, doc/wake.png and doc/bp_response.png |
+| `make model-thd`, `model-selectivity`, `model-lpstep` | doc/model_records.md, from the Verilog-A model |
+| `make results`, `make row-table` | doc/results.md and doc/row_table.md, from the figures of a `make test` run |
 
 ## Sign-off
 
@@ -102,10 +116,13 @@ reason, and that list also names every part of the specification not built yet.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the parents ammof_analog.spice and ammof.spice |
 | rtl/ | the sequencer in SystemVerilog |
+| tb/ | the sequencer's self-checking testbench and its reset test, for Icarus |
 | sim/ | the one-vector wrapper that ngspice's d_cosim loads around the mapped sequencer |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer |
+| model/ | the Verilog-A model of the filter, for OpenVAF |
 | bench/ | plain ngspice decks, one a bench, with the shared fixtures |
-| ammof_meas/ | the Python measurements (f0, Q, THD, wake time, ring-down, gains) that the decks' post steps run |
-| tests/ | tests of the measurements; their inputs are in tests/cases/ |
-| scripts/ | generators of the sequencer's netlists (build/ only) |
-| signoff/ | the sign-off configuration, the locked rows and the pending list |
-| doc/ | datasheet, design review, design failures |
+| ammof_meas/ | the Python measurements (f0, Q, THD, wake time, ring-down, gains) and the model command |
+| tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| scripts/ | the layout script of the MO-CCCA core, generators of the sequencer's netlists, the flow and testbench scripts, plots and tables |
+| signoff/ | the sign-off configurations, the locked rows, the pending list, and the configurations run outside CI (crossings/, datasheet/) |
+| doc/ | datasheet, design review, design failures, model, sequencer and the records |
