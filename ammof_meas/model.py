@@ -243,14 +243,16 @@ def run_ngspice(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    # ngspice's notes go to stderr and can land inside a printed figure's line, so the two streams are
+    # kept apart: figures come from stdout, and both are searched for errors.
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=err,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))
     text = (folder / f"{name}.log").read_text(errors="replace")
-    errors = log_errors(text)
+    errors = log_errors(text + "\n" + (folder / f"{name}.err").read_text(errors="replace"))
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit code {done.returncode}"
-        raise SimulationError(f"{folder / name}.log: {reason}")
+        raise SimulationError(f"{folder / name}.log and .err: {reason}")
     return text
 
 

@@ -1,5 +1,5 @@
 Ammof integrator node admittance, node 1 and node 2, every f0 and Q code, on the real bias
-.param qhi=0 qthird=0 v2off=0
+.param qhi=0 qthird=0
 
 * SUPPLY AND REFERENCE CURRENT
 vdda  vdda 0 {vdd}
@@ -54,13 +54,13 @@ xbpl   bpo bpo 0 0 sg13_hv_nmos w=1u l=5u as=0.5p ad=0.5p ps=3u pd=3u
 xlpl   lpo lpo 0 0 sg13_hv_nmos w=1u l=5u as=0.5p ad=0.5p ps=3u pd=3u
 
 * NODES HELD AT VCM, ONE DRIVEN AT A TIME
-* Node 2 is moved off VCM until OTA2 takes the MO-CCCA's DC, as the low-pass path does in the macro. The
-* balance stops 20 nA short, because within about 2 nA of it the operating point converges only through
-* the transient fallback.
+* Both nodes sit on VCM, so the MO-CCCA's DC flows into vn1 and not into OTA2's output as in the macro.
+* Moving node 2 to balance it left some operating points to the transient fallback, and it moved the node
+* capacitances by less than 0.01 %.
 en1 n1h 0 vcm 0 1
 vn1 n1 n1h dc 0 ac 0
 en2 n2h 0 vcm 0 1
-vn2 n2 n2h dc {v2off} ac 0
+vn2 n2 n2h dc 0 ac 0
 
 * WIRE LOADS
 cw_x  x  0 60f
@@ -89,31 +89,15 @@ foreach code 0707 1 3
     alterparam qhi=1
     alterparam qthird=1
   end
-  alterparam v2off=0
   reset
 
-  * DC BALANCE OF NODE 1
   op
-  let i1dc = i(vn1)
+  let i1dc = 1e9*i(vn1)
   set i1dc = "$&i1dc"
-  alter vn2 acmag=1
-  ac lin 1 10 10
-  let gm2lf = real(i(vn1))
-  let short = 20n*($i1dc)/abs($i1dc)
-  let v2off = -1*($i1dc - short)/gm2lf
-  let v2off_mv = 1000*v2off
-  set v2off = "$&v2off"
-  set v2off_mv = "$&v2off_mv"
-  alterparam v2off=$v2off
-  reset
-  op
-  let i1res = 1e9*i(vn1)
-  set i1res = "$&i1res"
   let vdd_v = v(vdda)
   set vdd_v = "$&vdd_v"
   echo "Q code $code"
-  echo "v2_offset_mv = $v2off_mv"
-  echo "n1_dc_residual_na = $i1res"
+  echo "n1_dc_na = $i1dc"
 
   foreach f0code 50 100 200
     if $f0code = 50

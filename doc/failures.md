@@ -387,6 +387,15 @@ a run with node 2 on VCM, and every operating point of the bench now converges b
 and fast (signoff sim model at the three corners, commit bc0d47e). The model command fails if any of its
 runs falls back to a transient operating point.
 
+That fix did not hold. After the IB change for the low-pass offset (below), the CI run at d252f16 stopped the
+model command at tt on a transient operating point of the cnode bench, at the 100 kHz code where the
+capacitor units are switched by alter. A second run also failed when a note from ngspice's stderr landed
+inside a printed figure's line. Fix: both nodes sit on VCM, with no balance of node 2, which converges
+directly at tt, slow and fast; the node capacitances move by less than 0.01 % against the balanced bench
+and the node-1 conductance by a few percent. The model command keeps ngspice's stdout and stderr apart and
+searches both for errors. model_f0 then reads 0.44, 0.42 and 0.61 % at tt, slow and fast
+(signoff sim model at each corner).
+
 ## Low-pass offset at the Q = 1 code
 
 The transfer bench printed the low-pass offset at the pin on every Q code, without mismatch. The Q = 0.707 and

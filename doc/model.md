@@ -47,8 +47,8 @@ parameter set belongs to one code. The f0 codes 11 and 10 drive the same lines, 
 The loop bench's run with the core's output held gives the damping loop alone. The model takes that run and
 not the loop with its trim, because the trim and the core's own output capacitance sit on node 1, where the
 cnode bench already counts them. The cnode bench drives one node at a time with the other held at VCM.
-OTA1's X copy goes to a follower of X there, so node 1 sees no damping loop, and node 2 is moved until OTA2
-takes the MO-CCCA's DC, as in the macro, stopping 20 nA short (doc/failures.md). Where a node loses
+OTA1's X copy goes to a follower of X there, so node 1 sees no damping loop. Both nodes sit on VCM, so the
+MO-CCCA's DC flows into the node-1 source rather than into OTA2's output (doc/failures.md). Where a node loses
 conductance between 10 Hz and f0, its shunt takes the value at f0 and the series resistance is left out.
 
 ## Running
