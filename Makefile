@@ -9,7 +9,7 @@ CORNER   ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq seq-tb flow layout layout-plot model test pytest signoff demo sim crossings plots results clean
+.PHONY: all venv seq seq-tb flow layout layout-plot model test pytest signoff demo sim crossings plots clean
 .PHONY: model-thd model-selectivity model-lpstep curves pilot-sweep codes row-table
 
 all: seq layout model
@@ -157,17 +157,11 @@ codes: venv all
 clean:
 	rm -rf build
 
-# RESULTS TABLE
-# From the last `make test` (signoff run of signoff/ammof.toml). RUN must name that run and its commit.
-results: venv
-	@test -n "$(RUN)" || { echo "results: set RUN to the command and commit of the run" >&2; exit 1; }
-	$(PYTHON) scripts/results_table.py --config signoff/ammof.toml \
-	    --values build/signoff/ammof/spec/values.csv --run "$(RUN)" > build/results.md
-	mv build/results.md doc/results.md
-
-# The datasheet's row table, each row with its source, from the same run.
+# ROW TABLE
+# The datasheet's table of every row, each with its source, from the last `make test` (signoff run of
+# signoff/ammof.toml). RUN must name that run and its commit. VALUES may point at another run's values.csv.
+VALUES ?= build/signoff/ammof/spec/values.csv
 row-table: venv
 	@test -n "$(RUN)" || { echo "row-table: set RUN to the command and commit of the run" >&2; exit 1; }
 	$(PYTHON) scripts/results_table.py --config signoff/ammof.toml --datasheet \
-	    --values build/signoff/ammof/spec/values.csv --run "$(RUN)" > build/row_table.md
-	mv build/row_table.md doc/row_table.md
+	    --values $(VALUES) --run "$(RUN)" --into doc/datasheet.md

@@ -199,6 +199,21 @@ def datasheet(rows, benches, found, corners, runs, run):
     return text, missing
 
 
+BEGIN = "<!-- row table: written by make row-table -->"
+END = "<!-- end of row table -->"
+
+
+def splice(document, table):
+    """The document with the text between its row-table markers replaced by the table."""
+    if document.count(BEGIN) != 1 or document.count(END) != 1:
+        raise SystemExit("results_table: the document needs exactly one pair of row-table markers")
+    if document.index(BEGIN) > document.index(END):
+        raise SystemExit("results_table: the row-table markers are out of order")
+    head, rest = document.split(BEGIN)
+    tail = rest.split(END)[1]
+    return head + BEGIN + "\n" + table.replace("# Row table\n\n", "", 1) + END + tail
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", required=True)
@@ -208,6 +223,7 @@ def main():
     parser.add_argument("--datasheet", action="store_true",
                         help="the datasheet's table, with each row's source, rows with no figure included")
     parser.add_argument("--runs", help="run folders of the values (default: the folder of values.csv)")
+    parser.add_argument("--into", help="a document whose row-table markers take the datasheet's table")
     args = parser.parse_args()
 
     rows, benches = load(args.config)
@@ -217,7 +233,11 @@ def main():
         sys.stdout.write(results(rows, found, corners, args.run))
         return
     text, missing = datasheet(rows, benches, found, corners, args.runs or Path(args.values).parent, args.run)
-    sys.stdout.write(text)
+    if args.into:
+        document = Path(args.into)
+        document.write_text(splice(document.read_text(), text))
+    else:
+        sys.stdout.write(text)
     if missing:
         print(f"results_table: {len(missing)} rows with no figure: " + ", ".join(missing), file=sys.stderr)
 

@@ -190,3 +190,22 @@ def test_results_table_still_written(project):
     text = results_table.results(rows, found, ["tt", "slow", "fast"], "the run")
     assert "| bp_f0 | Band-pass f0 | 70 to 140 | kHz | 99.3 to 99.6 | 93.5 | 103.2 |" in text
     assert "Rows with no figure in this run: seq_bench." in text
+
+
+# SPLICE INTO THE DATASHEET
+def test_splice_replaces_only_the_marked_text():
+    document = f"intro\n{results_table.BEGIN}\nold table\n{results_table.END}\nlimits\n"
+    text = results_table.splice(document, "# Row table\n\n| a | b |\n")
+    assert text == f"intro\n{results_table.BEGIN}\n| a | b |\n{results_table.END}\nlimits\n"
+    assert results_table.splice(text, "# Row table\n\n| a | b |\n") == text
+
+
+@pytest.mark.parametrize("document", [
+    "no markers\n",
+    f"{results_table.BEGIN}\nonly the start\n",
+    f"{results_table.END}\nreversed\n{results_table.BEGIN}\n",
+    f"{results_table.BEGIN}\n{results_table.END}\n{results_table.BEGIN}\n{results_table.END}\n",
+])
+def test_splice_fails_on_bad_markers(document):
+    with pytest.raises(SystemExit):
+        results_table.splice(document, "| a |\n")

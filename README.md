@@ -25,17 +25,18 @@ The f0 code switches capacitor units. doc/datasheet.md describes the pins, codes
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`, that is `signoff run signoff/ammof.toml`) on a clean
-clone at commit b2dadab, at the corners of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and
+The figures below come from `.ci/run` (`make test`, that is `signoff run` on every configuration) on a clean
+clone at commit d6afaed, at the corners of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and
 fast (ff, 3.6 V, 70 C). Every block ran as its hand-written schematic netlist except the MO-CCCA core, which
-ran as its drawn and extracted layout (doc/mocca_core_layout.png). signoff labels every row of the macro "met
-on the schematic", because the other blocks are not drawn; no figure comes from a model. doc/results.md holds
-every row of the specification and of the project at every corner and code, made by `make results` from the
-same run.
+ran as its drawn and extracted layout (doc/mocca_core_layout.png), and the sequencer, which ran as its mapped
+netlist's Liberty functions through d_cosim. signoff labels every row of the macro "met on the schematic",
+because the other blocks are not drawn. The model row compares the Verilog-A model with the transistors. The
+datasheet's row table (doc/datasheet.md, made by `make row-table` from the same run) holds every row of the
+specification and of the project at every corner, with its source.
 
-That run ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the MO-CCCA core: the only rows that failed
-are the ones still to be built (the model, the sequencer's testbench, its reset test and its flow), which
-signoff/pending lists. The LP offset sigma, a printed goal, missed.
+That run ended in SIGNOFF PASS for the macro and for the MO-CCCA core. The LP offset sigma, a printed goal,
+missed. signoff/pending holds one item of the tool: the sequencer's transistor-level cells, which ngspice
+cannot run (doc/failures.md).
 
 | Row of the specification | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -43,40 +44,38 @@ signoff/pending lists. The LP offset sigma, a printed goal, missed.
 | Band-pass Q, Q = 0.707 code | 0.566 to 0.848 | 0.710 | 0.706 | 0.715 |
 | Band-pass Q, Q = 1 code | 0.8 to 1.2 | 1.002 | 0.995 | 1.009 |
 | Band-pass Q, Q = 3 code | 2.4 to 3.6 | 3.015 | 2.937 | 3.084 |
-| f0 across the Q codes (stretch) | at most 3 % | 0.30 % | 0.25 % | 0.28 % |
+| f0 across the Q codes (stretch) | at most 3 % | 0.31 % | 0.26 % | 0.30 % |
 | Active VDDA current, READY high, per Q code | at most 30 uA (stretch 15 uA) | 12.4 to 13.8 uA | | |
-| Power-down VDDA current | at most 100 nA | 3.4 nA | 3.0 nA | 5.5 nA |
-| Output current while powered down | at most 10 nA | 0.003 nA | 0.003 nA | 0.003 nA |
-| Output current from PD release until READY | at most 10 nA | 1.42 nA | 1.33 nA | 1.33 nA |
+| Power-down VDDA current | at most 100 nA | 0.07 nA | 0.03 nA | 5.5 nA |
+| Output current while powered down | at most 10 nA | below 0.001 nA | below 0.001 nA | 0.003 nA |
+| Output current from PD release until READY | at most 10 nA | 1.32 nA | 1.42 nA | 1.33 nA |
 | Wake-up at Q = 1, release to envelope within 5 % | at most 50 us | 39 us | 39 us | 39 us |
 | Band-pass THD, Q = 3, 20 % pilot at f0 | at most 1 % | 0.43 % | 0.38 % | 0.49 % |
 | Ring-down 60 us after the pilot stops, Q = 3 | at most 5 % | 0.35 % | 0.48 % | 0.38 % |
 | Low-pass gain spread, sigma/mean of 30 samples | at most 0.0333 | 0.0279 | | |
-| Main function, gain error after READY, Q = 0.707 | at most 0.15 (tt), 0.3 | 0.009 | 0.017 | 0.025 |
-| Model against transistors, band-pass f0 | at most 5 % | not built | | |
-| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 ns | not built | | |
+| Main function, gain error after READY, Q = 0.707 | at most 0.15 (tt), 0.3 | 0.016 | 0.017 | 0.032 |
+| Model against transistors, band-pass f0, 16 codes | at most 5 % | 0.44 % | 0.42 % | 0.61 % |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Sequencer flow: setup and hold slack, routing violations | at least 0 ns, 0 | 797.7 ns, 0.115 ns, 0 | | |
 
 | Row of the project | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Band-pass f0, 50 kHz code | 35 to 70 kHz | 50.0 to 50.3 | 47.0 to 47.3 | 51.9 to 52.2 |
 | Band-pass f0, 200 kHz code | 140 to 280 kHz | 195.5 to 196.6 | 184.2 to 185.3 | 202.1 to 203.5 |
-| Band-pass above the ideal biquad beyond 2 f0, every code | at most 2 dB | -0.005 dB | -0.004 dB | -0.005 dB |
-| Damping loop phase at 200 kHz, every Q code | within 35 mrad | -4.8 to 9.2 | -8.0 to 8.1 | -3.7 to 8.0 |
+| Band-pass above the ideal biquad beyond 2 f0, every code | at most 2 dB | -0.004 dB | -0.004 dB | -0.005 dB |
+| Damping loop phase at 200 kHz, every Q code | within 35 mrad | -4.8 to 9.2 | -8.0 to 8.1 | -3.6 to 8.0 |
 | Damping loop magnitude at 200 kHz, every Q code | within 3 % | -2.0 to -1.8 % | -1.8 to -1.6 % | -2.5 to -2.2 % |
-| Damping loop peaking up to 3 MHz | at most 1 dB | 0.19 dB | 0.18 dB | 0.18 dB |
-| Q over 30 samples, Q = 0.707 code | 0.566 to 0.848 | 0.587 to 0.743 | | |
-| Q over 30 samples, Q = 1 code | 0.8 to 1.2 | 0.840 to 1.048 | | |
-| Q over 30 samples, Q = 3 code | 2.4 to 3.6 | 2.543 to 3.158 | | |
-| Nominal LP offset at the pin, less its 1 uA | within 20 nA | -2.1 nA | -1.7 nA | -10.0 nA |
-| LP offset sigma over 30 samples (goal) | at most 150 nA | 467 nA (missed) | | |
+| Q over 30 samples, Q = 0.707, 1 and 3 codes | within 20 % | 0.587 to 0.743, 0.840 to 1.048, 2.543 to 3.158 | | |
+| Nominal LP offset at the pin, less its 1 uA, three Q codes | within 20 nA | -5.5 to +12.2 nA | -2.1 to +12.1 nA | -16.5 to +5.1 nA |
+| LP offset sigma over 30 samples (goal) | at most 150 nA | 468 nA (missed) | | |
 | VCM overshoot, share of a load step | at most 20 % | 0.4 % | 10.9 % | 0.4 % |
-| Gain error at 20 uA, IREF trimmed to 0.8 uA | at most 0.3 | | 0.066 | 0.031 |
-| Envelope settled at READY, Q = 3, margin | at least 0 us | 1.50 | 1.50 | 1.50 |
-| Outputs within 5 % after READY, 1 uA shortest settle | at most 2 us | 0.50 (LP) | 0.14 (BP) | 0.61 (LP) |
+| Gain error at 20 uA, IREF trimmed to 0.8 uA | at most 0.3 | | 0.066 | 0.029 |
+| Envelope settled at READY, every wake bench, margin | at least 0 us | 1.50 | 1.50 | 1.50 |
 
 The crossings of the specification's ranges (ss at 3.6 V and 0 C with 1.08 V logic, ff at 3.0 V and 70 C,
 ss at 3.0 V and 70 C, ss with bcs passives, ff with wcs passives) are run outside CI by `make crossings`;
-doc/crossings.md holds the last record, in which every binding row was met.
+doc/crossings.md holds the last record, made before the last two circuit changes (doc/datasheet.md names
+them), in which every binding row was met.
 
 ## Set-up
 
@@ -101,7 +100,7 @@ that made it:
 | `make pilot-sweep` | doc/pilot_sweep.md, the band-pass pilot gain at 1 uA on every code |
 | `make curves` | doc/transfer.png, doc/wake.png and doc/bp_response.png |
 | `make model-thd`, `model-selectivity`, `model-lpstep` | doc/model_records.md, from the Verilog-A model |
-| `make results`, `make row-table` | doc/results.md and doc/row_table.md, from the figures of a `make test` run |
+| `make row-table` | the datasheet's row table, from the figures of a `make test` run |
 
 ## Sign-off
 

@@ -6,21 +6,26 @@ PMOS loads on the host's supply, so the output current is the load's and not VDD
 current-mode OTA-C biquad whose Q is set by a MO-CCCA, and a small sequencer on the logic supply wakes it
 from power-down on a fixed schedule.
 
-Every figure below names the run that made it and its source. No figure comes from a model yet. In every
-run each block is its hand-written transistor netlist with estimated wire loads, except the MO-CCCA core,
-which is its drawn and extracted layout, and the sequencer, which runs as the Liberty functions of its
-mapped netlist in Icarus with kit stdcell buffers on transistors at its pins. The runs are:
+Every figure below names the run that made it and its source. In every transistor run each block is its
+hand-written netlist with estimated wire loads, except the MO-CCCA core, which is its drawn and extracted
+layout, and the sequencer, which runs as the Liberty functions of its mapped netlist in Icarus with kit
+stdcell buffers on transistors at its pins. The model row compares the Verilog-A model with those
+transistors. The runs are:
 
 | Run | Command | Commit | Corners |
 |---|---|---|---|
-| CI run | `.ci/run` (`make test`, `signoff run signoff/ammof.toml`) on a clean clone | b2dadab | tt, slow, fast |
+| CI run | `.ci/run` (`make test`, `signoff run` on every configuration) on a clean clone | d6afaed | tt, slow, fast |
 | codes run | `make codes` | 13f7773 | tt, slow, fast |
 | pilot run | `make pilot-sweep` | 13f7773 | tt, slow, fast |
 | curves run | `make curves` | 13f7773 | tt |
 
-The circuits and the sequencer are the same at both commits. The corners are those of the specification:
-tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 0 C, wcs passives) and fast (ff, 3.6 V, 1.32 V, 70 C,
-bcs passives).
+Two changes lie between 13f7773 and d6afaed in the circuits and their simulation. The simulator gives every
+node 100 TOhm to ground, so the powered-down benches find their operating point directly, and one of the six
+IB units of the MO-CCCA's input follower is 1.5 % narrower, which moves the low-pass offset by K times 15 nA.
+The codes, pilot and curves runs have not been made again. Their low-pass offsets are superseded by the CI
+run's, and their other figures are not expected to move, but that has not been checked by a run. The corners
+are those of the specification: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 0 C, wcs passives) and fast
+(ff, 3.6 V, 1.32 V, 70 C, bcs passives).
 
 ## Pins
 
@@ -66,24 +71,26 @@ power-down cycle, and READY is low across every gain change.
 
 ### Low-pass gain and setpoint per Q code
 
-From the transfer bench of the codes run, analog top at the 100 kHz code, schematic with the extracted
-core. The gain is incremental between 8 and 12 uA. The setpoint is ILP at IPD = 10 uA, and the offset is ILP
-with no photocurrent less its 1 uA, without mismatch.
+The gain is incremental between 8 and 12 uA and the setpoint is ILP at IPD = 10 uA, both from the transfer
+bench of the codes run (analog top at the 100 kHz code). The offset is ILP with no photocurrent less its
+1 uA, without mismatch, from the lpgain bench of the CI run (rows lp_offset_nominal, lp_offset_nominal_q1 and
+lp_offset_nominal_q3, each within 20 nA).
 
 | Q code | Figure | tt | slow | fast |
 |---|---|---|---|---|
 | 00 (0.707) | gain | 0.2007 | 0.1981 | 0.2044 |
 | 00 (0.707) | ILP at 10 uA | 3.018 uA | 2.990 uA | 3.049 uA |
-| 00 (0.707) | offset less 1 uA | -2.1 nA | -1.7 nA | -10.0 nA |
+| 00 (0.707) | offset less 1 uA | +12.2 nA | +12.1 nA | +5.1 nA |
 | 01 (1) | gain | 0.1429 | 0.1407 | 0.1460 |
 | 01 (1) | ILP at 10 uA | 2.417 uA | 2.397 uA | 2.437 uA |
-| 01 (1) | offset less 1 uA | -15.6 nA | -11.8 nA | -27.2 nA |
+| 01 (1) | offset less 1 uA | -5.5 nA | -2.1 nA | -16.5 nA |
 | 10, 11 (3) | gain | 0.0477 | 0.0470 | 0.0488 |
 | 10, 11 (3) | ILP at 10 uA | 1.476 uA | 1.467 uA | 1.481 uA |
-| 10, 11 (3) | offset less 1 uA | -2.5 nA | -2.9 nA | -8.0 nA |
+| 10, 11 (3) | offset less 1 uA | +0.9 nA | +0.3 nA | -4.5 nA |
 
 The gain lies within 3.5 % of K/5 on every Q code and corner. The setpoint follows as 1 uA plus the gain
-times IPD.
+times IPD. The ILP figures of the codes run predate the IB change, which adds 15, 11 and 4 nA to them at the
+three Q codes.
 
 ## Wake-up sequence
 
@@ -129,14 +136,13 @@ on the Q code alone. The specification's active-current row is held at tt only.
 Each range is over the three f0 codes. The Q = 1 code draws most. It is the only code with IA high and the
 full output mirror ratio. Every code meets the specification's 30 uA and the stretch goal of 15 uA.
 
-In power-down VDDA draws 3.4 nA (tt), 3.0 nA (slow) and 5.5 nA (fast) with 20 uA and a pilot on IPD (pdown
+In power-down VDDA draws 0.07 nA (tt), 0.03 nA (slow) and 5.5 nA (fast) with 20 uA and a pilot on IPD (pdown
 bench of the CI run). On wake the VCM buffer draws 75 to 165 uA for about 1 to 2 us while it charges the
 integrator nodes (bias bench, schematic, Ammof design failures, section "VCM wake tail at the slow corners").
 
 ## Performance
 
-From the CI run, 100 kHz code, IPD = 10 uA unless stated. The band-pass rows of the specification run on the
-extracted core as it sits in the analog top.
+From the CI run, 100 kHz code, IPD = 10 uA unless stated, schematic with the extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -147,13 +153,15 @@ extracted core as it sits in the analog top.
 | Q over 30 mismatch samples at codes 00, 01, 10 | 0.587 to 0.743, 0.840 to 1.048, 2.543 to 3.158 | | |
 | Band-pass THD, Q = 3, 20 % pilot at f0 | 0.43 % | 0.38 % | 0.49 % |
 | Ring-down 60 us after the pilot stops, Q = 3 | 0.35 % | 0.48 % | 0.38 % |
-| Band-pass and low-pass gain error after READY, Q = 0.707 | 0.9 % | 1.7 % | 2.5 % |
-| Same at 20 uA with IREF trimmed to 0.8 uA | | 6.6 % | 3.1 % |
-| Output current while powered down | 0.003 nA | 0.003 nA | 0.003 nA |
-| Output current from PD release until READY, largest over the wake benches | 1.42 nA | 1.33 nA | 1.33 nA |
+| Band-pass and low-pass gain error after READY, Q = 0.707 | 1.6 % | 1.7 % | 3.2 % |
+| Same at 20 uA with IREF trimmed to 0.8 uA | | 6.6 % | 2.9 % |
+| Output current while powered down | below 0.001 nA | below 0.001 nA | 0.003 nA |
+| Output current from PD release until READY, largest over the wake benches | 1.32 nA | 1.42 nA | 1.33 nA |
 | Band-pass envelope within 5 % after PD falls, Q = 1 | 39 us | 39 us | 39 us |
-| Outputs within 5 % after READY, 10 uA (LP, BP) | 0.07, 0.13 us | 0.06, 0.11 us | 0.08, 0.18 us |
-| Outputs within 5 % after READY, 1 uA, 200 kHz, Q = 0.707 (LP, BP) | 0.50, 0.17 us | 0.12, 0.14 us | 0.61, 0.20 us |
+| Envelope margin after READY plus a pilot period and 2 us, every wake bench | 1.50 us | 1.50 us | 1.50 us |
+| Outputs within 5 % after READY, 10 uA (LP, BP) | 0.08, 0.14 us | 0.07, 0.11 us | 0.08, 0.18 us |
+| Outputs within 5 % after READY, 1 uA, 200 kHz, Q = 0.707 (LP, BP) | 0.50, 0.16 us | 0.11, 0.11 us | 0.60, 0.20 us |
+| Largest output glitch at the READY edge | 0.6 nA | 3.7 nA | 0.6 nA |
 | IPD pin in power-down at 20 uA | 0.78 V | 0.85 V | 0.70 V |
 | IREF pin in power-down | 0.72 V | 0.79 V | 0.64 V |
 | Low-pass gain spread, sigma/mean, 30 samples | 0.0279 | | |
@@ -161,6 +169,30 @@ extracted core as it sits in the analog top.
 The band-pass gain at f0 is about 0.2 (-14 dB) on every code. Above 2 f0 the band-pass lies at or below an
 ideal biquad of its own f0 and Q on every code and corner (stop-band row), so the damping loop adds no second
 resonance.
+
+## Model
+
+The Verilog-A model (doc/model.md) takes its parameters from the block benches at each corner and runs over
+the 16 codes. Its largest band-pass f0 error against the transistor ac bench at the same corner is
+0.44 % at tt, 0.42 % at slow and 0.61 % at fast (model bench of the CI run, limit 5 %). Its Q lies
+up to 5.5 % above the transistors' on the 200 kHz code at Q = 0.707. Records of THD against pilot amplitude,
+selectivity from 100 Hz to 100 MHz and the low-pass step from 1 to 20 uA come from the model (record Model
+records). The THD record overstates the transistors' THD (0.64 % against 0.43 % at a 20 % pilot).
+
+## Sequencer
+
+The sequencer's self-checking testbench compares every output at every clock with a reference model of the
+sequence, on the RTL and on the mapped netlist, over every code, PD pulses and glitches in every phase, code
+changes in reset, in BIAS and while awake, and a stopped clock (doc/sequencer.md). After the kit's stock
+OpenROAD flow, timed at the kit's slow and fast Liberty corners with a 5 % derate:
+
+| Figure | CI run |
+|---|---|
+| Testbench failures | 0 |
+| Unknown outputs after reset | 0 |
+| Worst setup slack | 797.7 ns |
+| Worst hold slack | 0.115 ns |
+| Detailed-routing violations | 0 |
 
 ## Curves
 
@@ -213,7 +245,7 @@ on the 200 kHz code sees up to 12 % less pilot than at 10 uA.
   slow and fast (trim bench of the CI run).
 - Q varies by about 4 % (one sigma) over mismatch. The worst of 30 samples lies 17 % low at the Q = 0.707
   code (acq bench of the CI run).
-- Without mismatch the low-pass offset lies within 30 nA of its 1 uA on every code and corner, but its spread
+- Without mismatch the low-pass offset lies within 17 nA of its 1 uA on every code and corner, but its spread
   over mismatch is large (see Low-pass offset below). The average-power loop must not rely on the 1 uA offset of
   an untrimmed part.
 - The low-pass output mirror uses large devices for matching. A hand estimate from its gate capacitance puts
@@ -226,47 +258,155 @@ on the 200 kHz code sees up to 12 % less pilot than at 10 uA.
 ## Low-pass offset
 
 The low-pass output carries a fixed 1 uA offset, so that it never clips at low input. Without mismatch the
-offset at the pin less its 1 uA is -2.1 nA (tt), -1.7 nA (slow) and -10.0 nA (fast) at the Q = 0.707 code,
-within the project's 20 nA (lpgain bench of the CI run). The project's row holds only this code. On the
-Q = 1 code the codes run gives -15.6 nA (tt), -11.8 nA (slow) and -27.2 nA (fast), so the fast corner lies
-outside 20 nA there. Over 30 mismatch samples at tt the sigma is 467 nA (lpgain bench of the CI run, Q = 0.707
+offset at the pin less its 1 uA lies between -16.5 and +12.2 nA over the three Q codes and corners, within the
+project's 20 nA on each code (lpgain bench of the CI run, table above). The MO-CCCA core's own output with no
+input grows by about 1.3 nA at the Q = 1 code, where IA is high and the output ratio full, and the IB units of
+its input follower are set 1.5 nA short to centre the three codes (Ammof design failures, "Low-pass offset at
+the Q = 1 code"). Over 30 mismatch samples at tt the sigma is 468 nA (lpgain bench of the CI run, Q = 0.707
 code), against a printed goal of 150 nA, which is missed. OTA1's mirrors give most of this spread, which is
 more than ten times the nominal offset of any code.
 
 ## Checks not met, skipped or waived
 
-- The LP offset sigma over 30 samples (467 nA) misses its goal of 150 nA. The row is printed and gates
+- The LP offset sigma over 30 samples (468 nA) misses its goal of 150 nA. The row is printed and gates
   nothing.
-- The nominal LP offset row is held on the Q = 0.707 code only. On the Q = 1 code the offset at fast is
-  -27.2 nA, outside the row's 20 nA (codes run). No row covers it.
-- The pilot gain at 1 uA, the per-code current at slow and fast, and the per-code LP figures are records of
-  runs outside CI. No row holds them.
-- The Verilog-A model and its bench are not built, so the model row (band-pass f0 of the model against the
-  transistors within 5 %) has no figure, and no figure in this datasheet comes from a model.
-- The sequencer's self-checking bench, its Icarus reset test and its OpenROAD flow (setup, hold, routing) are
-  not built and have no figure.
+- The pilot gain at 1 uA, the per-code current at slow and fast, the per-code LP gain and setpoint and the
+  model's THD, selectivity and step records are records of runs outside CI. No row holds them, and the codes,
+  pilot and curves runs predate the two changes named at the top.
 - The sequencer runs in every bench as the Liberty functions of its mapped netlist, not as the kit's
   transistor-level cells, because those stop ngspice with "timestep too small" at clock edges (Ammof design
-  failures, the section on the sequencer transient).
-- The benches of the whole macro reach their first operating point at some corners only through ngspice's
-  transient fallback, starting from power-down. Their figures are read from steady windows.
+  failures, the section on the sequencer transient). This stands in the pending list as a limit of the tool.
+- The flow times the kit's slow and fast Liberty views, whose temperatures (125 C and -40 C) lie outside the
+  specification's range, because the kit has no views at 0 C and 70 C. PD, F0 and Q are asynchronous and
+  untimed, and PD's release of the registers is not checked for recovery or removal.
+- The model leaves out the front mirror's pole, the MO-CCCA's range and nonlinearity, the output compliance,
+  power-down and the sequencer, noise and mismatch (doc/model.md).
 - The active current row is held at tt only, as the specification states it. The codes run adds slow and
   fast for information.
 - The rows that centre Q within 5 % are held at tt only. At the crossing fast_hot_low_supply the Q = 0.707
   and Q = 1 codes on the 200 kHz code lie outside them (0.752 and 1.071), and inside the 20 % rows (record
   Crossings).
 - The IREF trim row is held at slow and fast only, where f0 and headroom are at their extremes.
-- Apart from the MO-CCCA core, no block is drawn, so the rows run on schematics with estimated wire loads.
+- Apart from the MO-CCCA core, no block is drawn, so the rows run on schematics with estimated wire loads, and
+  signoff labels the macro's rows "met on the schematic".
 
 ## Row table
 
-The table of every row of the specification and of the project, with its limit, its figure at each corner,
-its source and its run, is made from the final CI run by
+Every row of the specification and of the project, with its limit, its figure at each corner, its source and
+its run. Written by `make row-table RUN="..."` from the values of the CI run.
 
-```
-make test
-make row-table RUN="make test (signoff run signoff/ammof.toml) at commit COMMIT on a clean clone"
-```
+<!-- row table: written by make row-table -->
+Figures of .ci/run (make test: signoff run signoff/ammof.toml) on a clean clone at commit d6afaed, SIGNOFF PASS. A range is the least and greatest figure over the codes, or over the mismatch
+samples, that the row takes. An empty cell is a corner that the row does not take.
 
-which writes the record Row table. It is not filled yet. A row to which the run gives no figure shows "no
-figure" and is listed under the table.
+Rows of the specification:
+
+| Row | About | Limit | Unit | tt | slow | fast | Source |
+|---|---|---|---|---|---|---|---|
+| bp_f0 | Band-pass f0 at every Q code, extracted core | 70 to 140 | kHz | 99.28 to 99.59 | 93.47 to 93.72 | 102.9 to 103.2 | schematic, extracted ammof_mocca_core |
+| bp_q_0707 | Band-pass Q at the Q = 0.707 code, within 20%, extracted core | 0.5656 to 0.8484 |  | 0.7101 | 0.7055 | 0.7154 | schematic, extracted ammof_mocca_core |
+| bp_q_1 | Band-pass Q at the Q = 1 code, within 20%, extracted core | 0.8 to 1.2 |  | 1.002 | 0.9953 | 1.009 | schematic, extracted ammof_mocca_core |
+| bp_q_3 | Band-pass Q at the Q = 3 code, within 20%, extracted core | 2.4 to 3.6 |  | 3.015 | 2.937 | 3.084 | schematic, extracted ammof_mocca_core |
+| f0_across_q | Stretch: f0 moves less than 3% across the Q codes | at most 3 | % | 0.3106 | 0.2592 | 0.2979 | schematic, extracted ammof_mocca_core |
+| idd_active | Active VDDA current at every Q code, transistors with the sequencer, READY high | at most 30 | uA | 12.43 to 13.78 |  |  | schematic, extracted ammof_mocca_core |
+| idd_active_stretch | Stretch: active VDDA current of at most 15 uA | at most 15 | uA | 12.43 to 13.78 |  |  | schematic, extracted ammof_mocca_core |
+| idd_pd | Power-down VDDA current | at most 100 | nA | 0.06686 | 0.03398 | 5.487 | schematic, extracted ammof_mocca_core |
+| out_off_pd | Largest output current, either output, while powered down | at most 10 | nA | 5.84e-05 | 4.516e-05 | 0.003318 | schematic, extracted ammof_mocca_core |
+| out_off_wake | Largest output current, either output, from power-down release until READY | at most 10 | nA | 1.323 | 1.418 | 1.332 | schematic, extracted ammof_mocca_core |
+| wake | Q = 1: power-down release to a band-pass envelope within 5% of its settled value, with the sequencer | at most 50 | us | 39 | 39 | 39 | schematic, extracted ammof_mocca_core |
+| thd_bp | Band-pass THD at the Q = 3 code, 20% pilot at the measured f0 | at most 1 | % | 0.4272 | 0.3806 | 0.4861 | schematic, extracted ammof_mocca_core |
+| ringdown | Stability of the filter loop at the Q = 3 code: band-pass amplitude 60 us after the pilot stops, share of its amplitude when it stopped | at most 5 | % | 0.3452 | 0.4813 | 0.3788 | schematic, extracted ammof_mocca_core |
+| lp_gain_spread | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA: 3-sigma spread within 10% (sigma/mean at most 1/30) (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02785 |  |  | schematic, extracted ammof_mocca_core |
+| func_tt | Larger relative error of the band-pass pilot gain and the low-pass gain after READY, Q = 0.707 code | at most 0.15 |  | 0.01583 |  |  | schematic, extracted ammof_mocca_core |
+| func | Larger relative error of the band-pass pilot gain and the low-pass gain after READY, Q = 0.707 code | at most 0.3 |  | 0.01583 | 0.01652 | 0.03196 | schematic, extracted ammof_mocca_core |
+| model_f0 | Model against transistors: largest band-pass f0 error over the grid of named f0 and Q codes | at most 5 | % | 0.4372 | 0.4186 | 0.607 | model against transistors |
+| seq_bench | Self-checking sequencer bench against its reference model: failures | at most 0 |  | 0 |  |  | logic |
+| seq_reset | Icarus reset test: outputs unknown after reset | at most 0 |  | 0 |  |  | logic |
+| flow_setup | Sequencer after the stock OpenROAD flow: worst setup slack, slow and fast corners | at least 0 | ns | 797.7 |  |  | logic |
+| flow_hold | Sequencer after the stock OpenROAD flow: worst hold slack, slow and fast corners | at least 0 | ns | 0.115 |  |  | logic |
+| flow_route | Sequencer after the stock OpenROAD flow: detailed-routing violations | at most 0 |  | 0 |  |  | logic |
+
+Rows of the project:
+
+| Row | About | Limit | Unit | tt | slow | fast | Source |
+|---|---|---|---|---|---|---|---|
+| k_err_0707 | MO-CCCA K against n IB/2IA at the Q = 0.707 code, incremental at i_x = -200 nA | -8 to 8 | % | 0.7616 | -0.5899 | 2.659 | schematic, extracted ammof_mocca_core |
+| k_err_1 | MO-CCCA K against n IB/2IA at the Q = 1 code | -8 to 8 | % | 1.481 | -0.1545 | 3.718 | schematic, extracted ammof_mocca_core |
+| k_err_3 | MO-CCCA K against n IB/2IA at the Q = 3 code | -8 to 8 | % | 1.423 | -0.2276 | 3.706 | schematic, extracted ammof_mocca_core |
+| ia_margin | MO-CCCA core headroom: how far its supply can fall below the corner's before K at -200 nA moves 1 %, least over the Q codes | at least 50 | mV | 941.5 to 966.6 | 939.9 to 981.2 | 951.9 to 979.4 | schematic, extracted ammof_mocca_core |
+| ipd_pin_pd | Photodiode input pin voltage in power-down with 20 uA, inside the supply range | 0 to 3 | V | 0.7798 | 0.8465 | 0.6991 | schematic, extracted ammof_mocca_core |
+| iref_pin_pd | IREF pin voltage in power-down, inside the supply range | 0 to 3 | V | 0.7196 | 0.7881 | 0.635 | schematic, extracted ammof_mocca_core |
+| gm_ratio | Gm2/Gm1, the Q budget's ratio term | 0.96 to 1.04 |  | 0.9966 | 0.9765 | 1.027 | schematic |
+| front_gain | Front mirror incremental gain between 8 and 12 uA against 1/50 | -2 to 2 | % | -0.03737 | -0.09738 | 0.03438 | schematic |
+| ls_delay | Level shifter rising delay | at most 200 | ns | 3.545 | 4.898 | 2.919 | schematic |
+| ls_powerup | Level shifter output while VDDA ramps with VDDD absent | at most 0.3 | V | 0.0017 | 0.002038 | 0.001365 | schematic |
+| gm1 | OTA1 transconductance (stretch) | 3.9 to 5 | uS | 4.586 | 4.778 | 4.235 | schematic |
+| gm2 | OTA2 transconductance (stretch) | 3.9 to 5 | uS | 4.57 | 4.666 | 4.348 | schematic |
+| lag_ota1_n2 | OTA1 output to N2, lag at 100 kHz (stretch) | at most 60 | mrad | 19.6 | 18.75 | 21.21 | schematic |
+| lag_ota2_n1 | OTA2 output to N1, lag at 100 kHz (stretch) | at most 60 | mrad | 21.49 | 20.41 | 23.37 | schematic |
+| c2_100k | C2 at the 100 kHz code from an admittance run (stretch) | 9 to 11.5 | pF | 10.1 | 11.09 | 9.116 | schematic |
+| lp_offset | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples (node-1 offset budget 15 nA times 10) (stretch) (sigma of 30 samples) | at most 150 | nA | 467.9 |  |  | schematic, extracted ammof_mocca_core |
+| vcm_settle | VCM within 5 mV of final after EN rises, with the capacitor bank at its 50 kHz code and the node-1 trim at its Q = 0.707 code held in reset on it | at most 6 | us | 2.144 | 1.71 | 2.957 | schematic |
+| vcm_reset_step | VCM step when the integrator reset opens at the 50 kHz code, where only the MIM, the wire and the gates stay on VCM | at most 3 | mV | 1.312 | 0.973 | 1.884 | schematic |
+| vbnc_settle | VBNC within 2 mV of final after EN rises | at most 7 | us | 4.562 | 2.024 | 4.987 | schematic |
+| vbp_settle | VBP within 2 mV of final after EN rises | at most 7 | us | 3.532 | 2.254 | 3.957 | schematic |
+| vbpc_settle | VBPC within 2 mV of final after EN rises | at most 7 | us | 4.322 | 4.018 | 4.707 | schematic |
+| lp_mirror_ratio | Low-pass output mirror ratio at 0.3 uA (stretch) | 9.9 to 10.1 |  | 9.996 | 9.996 | 9.995 | schematic |
+| vcm_loop | VCM buffer loop: overshoot on a 0.3 uA load step, at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 5 | mV | 0.027 | 0.516 | 0.035 | schematic |
+| loop_phase | Damping loop with its trim, phase against K Gm1 at 50 kHz, every Q code | -35 to 35 | mrad | -1.031 to 1.965 | -1.796 to 1.796 | -0.907 to 1.686 | schematic, extracted ammof_mocca_core |
+| loop_phase_100k | Damping loop with its trim, phase against K Gm1 at 100 kHz, every Q code | -35 to 35 | mrad | -2.097 to 4.236 | -3.667 to 3.817 | -1.725 to 3.514 | schematic, extracted ammof_mocca_core |
+| loop_phase_200k | Damping loop with its trim, phase against K Gm1 at 200 kHz, every Q code | -35 to 35 | mrad | -4.797 to 9.224 | -7.989 to 8.058 | -3.581 to 8.006 | schematic, extracted ammof_mocca_core |
+| loop_mag | Damping loop with its trim, magnitude against K Gm1 at 50 kHz, every Q code | -3 to 3 | % | -0.137 to -0.1099 | -0.1221 to -0.09809 | -0.1556 to -0.1308 | schematic, extracted ammof_mocca_core |
+| loop_mag_100k | Damping loop with its trim, magnitude against K Gm1 at 100 kHz, every Q code | -3 to 3 | % | -0.5232 to -0.4366 | -0.4652 to -0.3928 | -0.6217 to -0.5262 | schematic, extracted ammof_mocca_core |
+| loop_mag_200k | Damping loop with its trim, magnitude against K Gm1 at 200 kHz, every Q code | -3 to 3 | % | -1.992 to -1.762 | -1.795 to -1.601 | -2.473 to -2.149 | schematic, extracted ammof_mocca_core |
+| loop_peaking | Damping loop alone (core output held at VCM, OTA1 driven), largest gain over its DC value up to 3 MHz, every Q code | at most 1 | dB | 0.05813 to 0.1926 | 0.05405 to 0.1846 | 0.04623 to 0.181 | schematic, extracted ammof_mocca_core |
+| bp_f0_50k | Band-pass f0 on the 50 kHz code, every Q code, 0.7 to 1.4 of nominal | 35 to 70 | kHz | 50 to 50.26 | 47.04 to 47.27 | 51.87 to 52.19 | schematic, extracted ammof_mocca_core |
+| bp_f0_200k | Band-pass f0 on the 200 kHz code, every Q code, 0.7 to 1.4 of nominal | 140 to 280 | kHz | 195.5 to 196.6 | 184.2 to 185.3 | 202.1 to 203.5 | schematic, extracted ammof_mocca_core |
+| bp_q_0707_50k | Band-pass Q on the 50 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.704 | 0.7028 | 0.7055 | schematic, extracted ammof_mocca_core |
+| bp_q_1_50k | Band-pass Q on the 50 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 0.9917 | 0.9915 | 0.9924 | schematic, extracted ammof_mocca_core |
+| bp_q_3_50k | Band-pass Q on the 50 kHz code, Q = 3 code, within 20% | 2.4 to 3.6 |  | 2.983 | 2.953 | 2.996 | schematic, extracted ammof_mocca_core |
+| bp_q_0707_200k | Band-pass Q on the 200 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.7277 | 0.7158 | 0.7422 | schematic, extracted ammof_mocca_core |
+| bp_q_1_200k | Band-pass Q on the 200 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 1.032 | 1.012 | 1.057 | schematic, extracted ammof_mocca_core |
+| bp_q_3_200k | Band-pass Q on the 200 kHz code, Q = 3 code, within 20% | 2.4 to 3.6 |  | 3.106 | 2.939 | 3.333 | schematic, extracted ammof_mocca_core |
+| stopband | Band-pass over the ideal biquad of its own measured f0 and Q, above 2 f0, largest excess, every code | at most 2 | dB | -0.3338 to -0.004498 | -0.2871 to -0.003935 | -0.4027 to -0.005419 | schematic, extracted ammof_mocca_core |
+| f0_across_q_50k | f0 spread across the Q codes on the 50 kHz code (stretch) | at most 3 | % | 0.5224 | 0.4932 | 0.6129 | schematic, extracted ammof_mocca_core |
+| f0_across_q_200k | f0 spread across the Q codes on the 200 kHz code (stretch) | at most 3 | % | 0.5588 | 0.5809 | 0.709 | schematic, extracted ammof_mocca_core |
+| q_centre_0707_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.704 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_1_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 1 code | 0.95 to 1.05 |  | 0.9917 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_3_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 3 code | 2.85 to 3.15 |  | 2.983 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_0707_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7101 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_1_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 1 code | 0.95 to 1.05 |  | 1.002 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_3_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 3 code | 2.85 to 3.15 |  | 3.015 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_0707_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7277 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_1_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 1 code | 0.95 to 1.05 |  | 1.032 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_3_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 3 code | 2.85 to 3.15 |  | 3.106 |  |  | schematic, extracted ammof_mocca_core |
+| q_mismatch_0707 | Band-pass Q at the Q = 0.707 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.5656 to 0.8484 |  | 0.5872 to 0.7428 |  |  | schematic, extracted ammof_mocca_core |
+| q_mismatch_1 | Band-pass Q at the Q = 1 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.8 to 1.2 |  | 0.8397 to 1.048 |  |  | schematic, extracted ammof_mocca_core |
+| q_mismatch_3 | Band-pass Q at the Q = 3 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 2.4 to 3.6 |  | 2.543 to 3.158 |  |  | schematic, extracted ammof_mocca_core |
+| vcm_loop_share | VCM buffer loop: overshoot past the settled level as a share of the step, 0.3 uA load steps at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 20 | % | 0.4221 | 10.93 | 0.4284 | schematic |
+| iref_trim_range | Larger relative error of the band-pass pilot gain and the low-pass gain after READY at the lowest IREF trim (0.8 uA), 20 uA with a 20% pilot, Q = 0.707 code | at most 0.3 |  |  | 0.06565 | 0.02853 | schematic, extracted ammof_mocca_core |
+| ready_margin_q3 | Q = 3 code: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.503 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
+| ready_margin_q3_50k | Q = 3 and 50 kHz codes: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 2.004 | 1.504 | 2.003 | schematic, extracted ammof_mocca_core |
+| ready_margin_q1 | Q = 1 code: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
+| ready_margin_1ua | 1 uA, 200 kHz and Q = 0.707 codes: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
+| lp_turn_on | Low-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.07504 | 0.06584 | 0.08263 | schematic, extracted ammof_mocca_core |
+| bp_turn_on | Band-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.1435 | 0.1138 | 0.1826 | schematic, extracted ammof_mocca_core |
+| lp_turn_on_1ua | Low-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.4964 | 0.115 | 0.6014 | schematic, extracted ammof_mocca_core |
+| bp_turn_on_1ua | Band-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.1607 | 0.115 | 0.1976 | schematic, extracted ammof_mocca_core |
+| lp_ready_glitch | Low-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 10 uA | at most 50 | nA | 0 | 0 | 0 | schematic, extracted ammof_mocca_core |
+| bp_ready_glitch | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 10 uA | at most 50 | nA | 0 | 3.656 | 0 | schematic, extracted ammof_mocca_core |
+| lp_ready_glitch_1ua | Low-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 1 uA | at most 50 | nA | 0 | 0 | 0 | schematic, extracted ammof_mocca_core |
+| bp_ready_glitch_1ua | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 1 uA | at most 50 | nA | 0.5837 | 0.5539 | 0.6116 | schematic, extracted ammof_mocca_core |
+| out_off_wake_q3 | Largest output current, either output, from power-down release until READY, Q = 3 code | at most 10 | nA | 1.323 | 1.418 | 1.332 | schematic, extracted ammof_mocca_core |
+| out_off_wake_q3_50k | Largest output current, either output, from power-down release until READY, Q = 3 and 50 kHz codes | at most 10 | nA | 1.322 | 1.417 | 1.331 | schematic, extracted ammof_mocca_core |
+| out_off_wake_1ua | Largest output current, either output, from power-down release until READY, 1 uA on the shortest settle | at most 10 | nA | 1.322 | 1.415 | 1.331 | schematic, extracted ammof_mocca_core |
+| lp_offset_nominal | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch | -20 to 20 | nA | 12.17 | 12.06 | 5.057 | schematic, extracted ammof_mocca_core |
+| lp_offset_nominal_q1 | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch, Q = 1 code | -20 to 20 | nA | -5.53 | -2.099 | -16.51 | schematic, extracted ammof_mocca_core |
+| lp_offset_nominal_q3 | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch, Q = 3 code | -20 to 20 | nA | 0.9028 | 0.3387 | -4.45 | schematic, extracted ammof_mocca_core |
+| c_n1_50k | Node 1 capacitance at the 50 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 9 to 12.2 | pF | 10.54 to 11.09 | 11.52 to 12.06 | 9.545 to 10.12 | schematic, extracted ammof_mocca_core |
+| c_n1_100k | Node 1 capacitance at the 100 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 4.5 to 6.7 | pF | 5.432 to 5.988 | 5.926 to 6.461 | 4.937 to 5.515 | schematic, extracted ammof_mocca_core |
+| c_n1_200k | Node 1 capacitance at the 200 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 2.25 to 3.95 | pF | 2.88 to 3.436 | 3.126 to 3.662 | 2.633 to 3.21 | schematic, extracted ammof_mocca_core |
+| c_n2_50k | Node 2 capacitance at the 50 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 18 to 22.5 | pF | 20.28 | 22.26 | 18.3 | schematic, extracted ammof_mocca_core |
+| c_n2_100k | Node 2 capacitance at the 100 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 9 to 11.5 | pF | 10.19 | 11.18 | 9.204 | schematic, extracted ammof_mocca_core |
+| c_n2_200k | Node 2 capacitance at the 200 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 4.5 to 6 | pF | 5.136 | 5.617 | 4.65 | schematic, extracted ammof_mocca_core |
+<!-- end of row table -->

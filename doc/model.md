@@ -67,15 +67,16 @@ low-pass step response) run the model with the parameters of one tt run. doc/mod
 
 ## Agreement with the transistors
 
-These are from `signoff sim signoff/ammof.toml model` at tt, slow and fast on commit bc0d47e (runs
-build/run_model_tt, build/run_model_slow and build/run_model_fast), with the MO-CCCA core extracted and the
-other blocks as schematics. The limit of model_f0 is 5 %.
+These are from the model bench of the CI run at commit d6afaed (`.ci/run` on a clean clone), with the
+MO-CCCA core extracted and the other blocks as schematics. The limit of model_f0 is 5 %. The worst code, the
+Q differences and the run times are from `signoff sim signoff/ammof.toml model` at each corner at bc0d47e,
+before the cnode bench held both nodes on VCM.
 
 | Corner | f0_err_pct | Worst code | Largest Q difference | Run time |
 |---|---|---|---|---|
-| tt | 0.42 | F0 10 and 11, Q 00 | 4.1 % | 65 s |
-| slow | 0.41 | F0 10 and 11, Q 00 | 3.0 % | 75 s |
-| fast | 0.59 | F0 10 and 11, Q 00 | 5.5 % | 70 s |
+| tt | 0.44 | F0 10 and 11, Q 00 | 4.1 % | 65 s |
+| slow | 0.42 | F0 10 and 11, Q 00 | 3.0 % | 75 s |
+| fast | 0.61 | F0 10 and 11, Q 00 | 5.5 % | 70 s |
 
 The error grows with f0 and falls with Q. At the 200 kHz code and Q = 0.707 the model's f0 is high by 0.4 to
 0.6 % and its Q high by 3 to 5.5 %, while on the 50 kHz code the f0 error stays below 0.04 %. We have not
