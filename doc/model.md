@@ -92,5 +92,5 @@ its lag as one pole fitted at f0.
 - Noise, mismatch and anything between the corners.
 
 The THD record reads 0.64 % at a 20 % pilot, where the thd bench on the transistors read 0.43 % at tt in
-the CI run at commit b2dadab (doc/results.md). The model's band-pass mirror follows an exponential law, whose pole moves with current
+the CI runs at commits b2dadab and d6afaed. The model's band-pass mirror follows an exponential law, whose pole moves with current
 more than the moderately inverted mirror's, so the model overstates this distortion.
