@@ -5,7 +5,7 @@ monitor-photodiode current and gives, at the same time, a low-pass current for t
 band-pass current that picks out the bias pilot tone for the modulation loop. The filter is a current-mode
 OTA-C biquad whose Q is set by a multi-output current-controlled current amplifier (MO-CCCA) built from
 square-law square-root cells, after Li, Wang, Zhu and Hu, "Universal Current-Mode Filters Based on OTA and
-MO-CCCA" (IETE Journal of Research, 2017), sections 2 and 3. It draws 12.4 to 13.8 uA from VDDA and wakes
+MO-CCCA" (IETE Journal of Research, 2017), sections 2 and 3. It draws 12.4 to 13.8 uA from VDDA (supply bench of the CI run below, schematic with the extracted core) and wakes
 from power-down on a fixed schedule set by a small sequencer on the 1.2 V logic supply.
 
 ```
