@@ -35,8 +35,8 @@ datasheet's row table (doc/datasheet.md, made by `make row-table` from the same 
 specification and of the project at every corner, with its source.
 
 That run ended in SIGNOFF PASS for the macro and for the MO-CCCA core. The LP offset sigma, a printed goal,
-missed. signoff/pending holds one item of the tool: the sequencer's transistor-level cells, which ngspice
-cannot run (doc/failures.md).
+missed, and signoff/pending lists it. signoff/pending also holds one item of the tool: the sequencer's
+transistor-level cells, which ngspice cannot run (doc/failures.md).
 
 | Row of the specification | Limit | tt | slow | fast |
 |---|---|---|---|---|
