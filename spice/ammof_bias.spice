@@ -100,7 +100,9 @@ XMVR4 nvr4 VSS nvo VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u p
 * On wake the pair pulls the gate far below its idle level, which alone gave the pull-up 0.5 mA at slow. The
 * long diode copies the pull-up at 1/800 by W/L, so the gate stops where the pair's current flows into it and
 * the pull-up peaks at 75 to 165 uA over the corners.
-XMVPC nvg nvg VDDA VDDA sg13_hv_pmos w=0.3u l=12u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; gate clamp
+* The clamp is 12 um long as two 6 um devices in series on one gate, because the model stops at 10 um.
+XMVPC0 nvpc nvg VDDA VDDA sg13_hv_pmos w=0.3u l=6u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; gate clamp, upper half
+XMVPC1 nvg nvg nvpc VDDA sg13_hv_pmos w=0.3u l=6u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; lower half
 CVT nvt VSS 5f
 CVO nvo VSS 5f
 CVG nvg VSS 5f
