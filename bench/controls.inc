@@ -15,4 +15,4 @@ rc_b2  c_b2  cap_b2  50
 rc_ia  c_ia  ia_hi   50
 rc_nt  c_nt  n_third 50
 
-xdut vdda vddd 0 ipd iref ilp ibp bias_en rst_int out_en cap_b1 cap_b2 ia_hi n_third ammof_analog
+xdut vdda vddd 0 ipd iref ilp ibp bias_en rst_int out_en cap_b1 cap_b2 ia_hi n_third supply_ok ammof_analog

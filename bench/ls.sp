@@ -11,15 +11,15 @@ Vrampf vrampf 0 pwl(0 0 1u {vdd})
 Vin in0 0 pulse(0 {vddd} 2u 2n 2n 3u 6u)
 Rin in0 in 50
 
-xls vdda vddd 0 in out outb ammof_ls
+xls vdda vddd 0 in out outb 0 0 ammof_ls
 Cout out 0 0.5p
 Coutb outb 0 0.5p
 
 * POWER-UP WITHOUT VDDD (10 us and 1 us ramps)
-xlsp vramp vnod 0 0 pout poutb ammof_ls
+xlsp vramp vnod 0 0 pout poutb 0 0 ammof_ls
 Cpout pout 0 0.5p
 Cpoutb poutb 0 0.5p
-xlsf vrampf vnod 0 0 fout foutb ammof_ls
+xlsf vrampf vnod 0 0 fout foutb 0 0 ammof_ls
 Cfout fout 0 0.5p
 Cfoutb foutb 0 0.5p
 

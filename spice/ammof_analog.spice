@@ -1,13 +1,18 @@
-.subckt ammof_analog VDDA VDDD VSS IPD IREF ILP IBP BIAS_EN RST_INT OUT_EN CAP_B1 CAP_B2 IA_HI N_THIRD
+.subckt ammof_analog VDDA VDDD VSS IPD IREF ILP IBP BIAS_EN RST_INT OUT_EN CAP_B1 CAP_B2 IA_HI N_THIRD SUPPLY_OK
 
 * LEVEL SHIFTERS
-xls_en     VDDA VDDD VSS BIAS_EN EN     ENB     ammof_ls
-xls_rst    VDDA VDDD VSS RST_INT RST    RSTB    ammof_ls
-xls_oen    VDDA VDDD VSS OUT_EN  OEN    OENB    ammof_ls
-xls_b1     VDDA VDDD VSS CAP_B1  B1     B1B     ammof_ls
-xls_b2     VDDA VDDD VSS CAP_B2  B2     B2B     ammof_ls
-xls_iahi   VDDA VDDD VSS IA_HI   IAHI   IAHIB   ammof_ls
-xls_nthird VDDA VDDD VSS N_THIRD NTHIRD NTHIRDB ammof_ls
+* When VDDD is lost, OFF forces each one into its power-down state: integrators in reset, every C unit on.
+xls_en     VDDA VDDD VSS BIAS_EN EN     ENB     OFF VSS ammof_ls
+xls_rst    VDDA VDDD VSS RST_INT RST    RSTB    VSS OFF ammof_ls
+xls_oen    VDDA VDDD VSS OUT_EN  OEN    OENB    OFF VSS ammof_ls
+xls_b1     VDDA VDDD VSS CAP_B1  B1     B1B     VSS OFF ammof_ls
+xls_b2     VDDA VDDD VSS CAP_B2  B2     B2B     VSS OFF ammof_ls
+xls_iahi   VDDA VDDD VSS IA_HI   IAHI   IAHIB   OFF VSS ammof_ls
+xls_nthird VDDA VDDD VSS N_THIRD NTHIRD NTHIRDB OFF VSS ammof_ls
+
+* SUPPLY MONITOR
+* SUPPLY_OK resets the sequencer after either supply has been lost.
+xsupmon VDDA VDDD VSS VBP OFF SUPPLY_OK ammof_supmon
 
 * BIAS AND FRONT
 xbias  VDDA VSS IREF EN ENB VBN VBNC VBP VBPC VCM ammof_bias
@@ -45,4 +50,5 @@ cw_vbpc VBPC VSS 150f
 cw_ipd  IPD  VSS 50f
 cw_ilp  ILP  VSS 50f
 cw_ibp  IBP  VSS 50f
+cw_off  OFF  VSS 60f
 .ends ammof_analog
