@@ -4,6 +4,7 @@ module ammof_seq (
     input  logic       pd,        // power-down, asynchronous, active high
     input  logic [1:0] f0,        // 00 50 kHz, 01 100 kHz, 1x 200 kHz
     input  logic [1:0] q,         // 00 0.707, 01 1, 1x 3
+    input  logic       supply_ok, // both supplies present, asynchronous, active low
     output logic       bias_en,
     output logic       rst_int,
     output logic       out_en,
@@ -15,6 +16,7 @@ module ammof_seq (
 );
 
     localparam int BIAS_CLOCKS = 8;
+    localparam int SUPPLY_SYNC = 3;
     localparam int COUNT_BITS  = 7;
 
     // SETTLE LENGTH TABLE
@@ -43,13 +45,27 @@ module ammof_seq (
     logic [COUNT_BITS-1:0] count;
     logic [1:0]            f0_code, q_code;   // held from SETTLE on
 
+    // SUPPLY RESET
+    // A low supply_ok clears the synchroniser at once, and its last stage holds every other register in
+    // reset until the third clock after supply_ok rises. The raw pin reaches no other register, which
+    // keeps the release of the sequencer a timed path from supply_sync.
+    logic [SUPPLY_SYNC-1:0] supply_sync;
+    logic                   reset;
+
+    always_ff @(posedge clk or negedge supply_ok) begin
+        if (!supply_ok) supply_sync <= '0;
+        else            supply_sync <= {supply_sync[SUPPLY_SYNC-2:0], 1'b1};
+    end
+
+    assign reset = pd | ~supply_sync[SUPPLY_SYNC-1];
+
     // SYNCHRONISERS
     logic [1:0] pd_sync;
     logic [1:0] f0_meta, f0_sync, f0_last;
     logic [1:0] q_meta, q_sync, q_last;
 
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
             pd_sync <= 2'b11;
             f0_meta <= 2'b00;
             f0_sync <= 2'b00;
@@ -86,8 +102,8 @@ module ammof_seq (
     endfunction
 
     // PHASE COUNTER
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
             state <= OFF;
             count <= '0;
         end else begin
@@ -121,9 +137,10 @@ module ammof_seq (
 
     // CODE REGISTERS
     // Codes follow two equal synchronised samples only while the integrators are held in reset, and are
-    // frozen from SETTLE on, so the gain never steps while READY is high. A new code needs a power-down cycle.
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
+    // frozen from SETTLE on, so the gain never steps while READY is high. A new code needs a power-down
+    // cycle or a supply reset.
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
             f0_code <= 2'b00;
             q_code  <= 2'b00;
         end else if (state == BIAS) begin
@@ -133,8 +150,8 @@ module ammof_seq (
     end
 
     // OUTPUTS
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
             bias_en <= 1'b0;
             rst_int <= 1'b1;
             out_en  <= 1'b0;

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-INPUTS = ["clk", "pd", "f0_0", "f0_1", "q_0", "q_1"]
+INPUTS = ["clk", "pd", "f0_0", "f0_1", "q_0", "q_1", "supply_ok"]
 OUTPUTS = ["bias_en", "rst_int", "out_en", "ready", "cap_b1", "cap_b2", "ia_hi", "n_third"]
 
 

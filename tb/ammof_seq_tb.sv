@@ -7,37 +7,41 @@ module ammof_seq_tb;
     localparam integer SEED   = 97;
 
     // SEQUENCE TIMING AT THE OUTPUTS
-    // Clock edges counted from the first one that sees PD low. bias_en rises after the two synchroniser
-    // stages, rst_int falls after the eight bias clocks and the output register, and READY follows the
-    // settle length of the held codes. The codes come from two equal synchronised samples, so the code
-    // registers compare the samples of edges e-3 and e-2 at every edge e of the window.
+    // Clock edges counted from the first one that sees PD low after the supply reset has ended, which is
+    // three edges after supply_ok rose. bias_en rises after the two synchroniser stages, rst_int falls after
+    // the eight bias clocks and the output register, and READY follows the settle length of the held codes.
+    // The codes come from two equal synchronised samples, so the code registers compare the samples of
+    // edges e-3 and e-2 at every edge e of the window.
     localparam integer BIAS_ON_EDGE    = 3;
     localparam integer RELEASE_EDGE    = 12;
     localparam integer CODE_FIRST_EDGE = 4;
     localparam integer CODE_LAST_EDGE  = 11;
     localparam integer HISTORY         = 16;
+    localparam integer SUPPLY_EDGES    = 3;
 
     // DUT
     logic       clk = 1'b0;
     logic       pd  = 1'b0;
     logic [1:0] f0  = 2'b00;
     logic [1:0] q   = 2'b00;
+    logic       supply_ok = 1'b0;
     wire        bias_en, rst_int, out_en, ready;
     wire        cap_b1, cap_b2, ia_hi, n_third;
 
     ammof_seq dut (
-        .clk     (clk),
-        .pd      (pd),
-        .f0      (f0),
-        .q       (q),
-        .bias_en (bias_en),
-        .rst_int (rst_int),
-        .out_en  (out_en),
-        .ready   (ready),
-        .cap_b1  (cap_b1),
-        .cap_b2  (cap_b2),
-        .ia_hi   (ia_hi),
-        .n_third (n_third)
+        .clk       (clk),
+        .pd        (pd),
+        .f0        (f0),
+        .q         (q),
+        .supply_ok (supply_ok),
+        .bias_en   (bias_en),
+        .rst_int   (rst_int),
+        .out_en    (out_en),
+        .ready     (ready),
+        .cap_b1    (cap_b1),
+        .cap_b2    (cap_b2),
+        .ia_hi     (ia_hi),
+        .n_third   (n_third)
     );
 
     // CLOCK
@@ -49,6 +53,7 @@ module ammof_seq_tb;
 
     // REFERENCE MODEL
     integer     edges = 0;
+    integer     supply_edges = 0;   // edges since supply_ok rose, up to SUPPLY_EDGES
     logic [1:0] f0_samples [0:HISTORY-1];
     logic [1:0] q_samples  [0:HISTORY-1];
     logic [1:0] f0_held = 2'b00;
@@ -89,8 +94,15 @@ module ammof_seq_tb;
 
     always @(posedge pd) model_clear;
 
+    always @(negedge supply_ok) begin
+        supply_edges = 0;
+        model_clear;
+    end
+
+    wire supply_held = !supply_ok || supply_edges < SUPPLY_EDGES;
+
     always @(posedge clk) begin
-        if (!pd) begin
+        if (!pd && !supply_held) begin
             edges = edges + 1;
             if (edges < HISTORY) begin
                 f0_samples[edges] = f0;
@@ -101,6 +113,7 @@ module ammof_seq_tb;
                 if (q_samples[edges - 3] == q_samples[edges - 2])   q_held  = q_samples[edges - 2];
             end
         end
+        if (supply_ok && supply_edges < SUPPLY_EDGES) supply_edges = supply_edges + 1;
     end
 
     wire expect_bias_en = !pd && edges >= BIAS_ON_EDGE;
@@ -187,6 +200,68 @@ module ammof_seq_tb;
         end
     endtask
 
+    task automatic supply_dip(input integer clocks_low);
+        begin
+            supply_ok = 1'b0;
+            #1 compare_all;
+            #(clocks_low * PERIOD - 1);
+            supply_ok = 1'b1;
+        end
+    endtask
+
+    task automatic supply_glitch(input integer width_ns);
+        begin
+            supply_ok = 1'b0;
+            #1 compare_all;
+            #(width_ns - 1);
+            supply_ok = 1'b1;
+            #(PERIOD - width_ns);
+        end
+    endtask
+
+    // Selects of a code, {cap_b1, cap_b2, ia_hi, n_third}, apart from the model
+    function automatic logic [3:0] selects(input logic [1:0] f0_code, input logic [1:0] q_code);
+        begin
+            selects[3] = f0_code != 2'b10 && f0_code != 2'b11;
+            selects[2] = f0_code == 2'b00;
+            selects[1] = q_code != 2'b00;
+            selects[0] = q_code[1];
+        end
+    endfunction
+
+    task automatic expect_powered_down;
+        begin
+            checks = checks + 1;
+            if ({bias_en, rst_int, out_en, ready} !== 4'b0100
+                    || {cap_b1, cap_b2, ia_hi, n_third} !== selects(2'b00, 2'b00)) begin
+                failures = failures + 1;
+                $display("FAIL %0d ns %s: outputs %b%b%b%b %b%b%b%b, not powered down", $time, case_name,
+                         bias_en, rst_int, out_en, ready, cap_b1, cap_b2, ia_hi, n_third);
+            end
+        end
+    endtask
+
+    // Count the clocks to READY at the pin and check the selects of the codes taken.
+    task automatic expect_ready_after(input integer expected, input logic [1:0] f0_code,
+                                      input logic [1:0] q_code);
+        integer count;
+        begin
+            count = 0;
+            while (ready !== 1'b1 && count < 200) begin
+                @(posedge clk);
+                count = count + 1;
+                #1;
+            end
+            #299;
+            checks = checks + 1;
+            if (count != expected || {cap_b1, cap_b2, ia_hi, n_third} !== selects(f0_code, q_code)) begin
+                failures = failures + 1;
+                $display("FAIL %0d ns %s: READY after %0d clocks, table %0d, selects %b%b%b%b for f0=%b q=%b",
+                         $time, case_name, count, expected, cap_b1, cap_b2, ia_hi, n_third, f0_code, q_code);
+            end
+        end
+    endtask
+
     task automatic set_codes(input logic [1:0] f0_code, input logic [1:0] q_code);
         begin
             f0 = f0_code;
@@ -196,22 +271,27 @@ module ammof_seq_tb;
 
     // Wake with the given codes and count the clocks from PD release to READY at the pin.
     task automatic wake_and_time(input logic [1:0] f0_code, input logic [1:0] q_code);
-        integer count, expected;
         begin
             set_codes(f0_code, q_code);
             power_down(3);
-            expected = RELEASE_EDGE + settle_clocks(f0_code, q_code);
-            count = 0;
-            while (ready !== 1'b1 && count < 200) begin
-                @(posedge clk);
-                count = count + 1;
-                #1;
-            end
-            #299;
-            if (count != expected) begin
-                failures = failures + 1;
-                $display("FAIL %0d ns %s: READY after %0d clocks, table %0d", $time, case_name, count, expected);
-            end
+            expect_ready_after(RELEASE_EDGE + settle_clocks(f0_code, q_code), f0_code, q_code);
+            wait_clocks(5);
+        end
+    endtask
+
+    // Drop supply_ok at an edge of the wake-up, change the codes while it is low, and count the clocks
+    // from its rise to READY.
+    task automatic supply_dip_and_time(input integer edge_count, input integer clocks_low,
+                                       input logic [1:0] f0_code, input logic [1:0] q_code);
+        begin
+            wake_to(edge_count);
+            supply_ok = 1'b0;
+            #1 compare_all;
+            expect_powered_down;
+            set_codes(f0_code, q_code);
+            #(clocks_low * PERIOD - 1);
+            supply_ok = 1'b1;
+            expect_ready_after(SUPPLY_EDGES + RELEASE_EDGE + settle_clocks(f0_code, q_code), f0_code, q_code);
             wait_clocks(5);
         end
     endtask
@@ -244,6 +324,7 @@ module ammof_seq_tb;
         model_clear;
         wait_clocks(1);
         pd = 1'b1;
+        supply_ok = 1'b1;
         comparing = 1'b1;
         wait_clocks(3);
 
@@ -290,6 +371,56 @@ module ammof_seq_tb;
         wait_clocks(2);
         pd = 1'b0;
         wait_clocks(45);
+
+        // Supply dips in every phase, with new codes taken during the dip
+        for (phase = 0; phase < 6; phase = phase + 1) begin
+            case_name = $sformatf("supply dip at edge %0d", phase_edges[phase]);
+            set_codes(2'b01, 2'b01);
+            supply_dip_and_time(phase_edges[phase], 1 + phase % 3, phase[0] ? 2'b00 : 2'b10,
+                                phase[0] ? 2'b10 : 2'b11);
+            case_name = $sformatf("supply glitch at edge %0d", phase_edges[phase]);
+            set_codes(2'b01, 2'b00);
+            wake_to(phase_edges[phase]);
+            supply_glitch(1);
+            wait_clocks(phase_edges[phase]);
+            supply_glitch(5);
+            wait_clocks(phase_edges[phase]);
+            supply_glitch(50);
+            wait_clocks(45);
+        end
+
+        case_name = "supply dip while PD is high";
+        set_codes(2'b00, 2'b01);
+        pd = 1'b1;
+        wait_clocks(2);
+        supply_dip(3);
+        wait_clocks(4);
+        pd = 1'b0;
+        expect_ready_after(RELEASE_EDGE + settle_clocks(2'b00, 2'b01), 2'b00, 2'b01);
+        wait_clocks(5);
+
+        for (step = 0; step <= SUPPLY_EDGES + 1; step = step + 1) begin
+            case_name = $sformatf("PD released %0d edges after supply_ok", step);
+            set_codes(2'b01, 2'b10);
+            pd = 1'b1;
+            wait_clocks(2);
+            supply_dip(2);
+            wait_clocks(step);
+            pd = 1'b0;
+            wait_clocks(70);
+        end
+
+        case_name = "supply_ok low at PD release";
+        set_codes(2'b10, 2'b01);
+        pd = 1'b1;
+        supply_ok = 1'b0;
+        wait_clocks(2);
+        pd = 1'b0;
+        wait_clocks(10);
+        expect_powered_down;
+        supply_ok = 1'b1;
+        expect_ready_after(SUPPLY_EDGES + RELEASE_EDGE + settle_clocks(2'b10, 2'b01), 2'b10, 2'b01);
+        wait_clocks(5);
 
         // Codes changed while PD is high: the last one counts
         case_name = "codes changed in power-down";
@@ -379,6 +510,20 @@ module ammof_seq_tb;
         start_clock;
         wait_clocks(40);
 
+        case_name = "clock stopped through a supply dip";
+        set_codes(2'b00, 2'b00);
+        wake_to(60);
+        stop_clock;
+        wait_clocks(3);
+        supply_dip(2);
+        wait_clocks(300);
+        if (ready !== 1'b0) begin
+            failures = failures + 1;
+            $display("FAIL %0d ns %s: READY rose with no clock", $time, case_name);
+        end
+        start_clock;
+        wait_clocks(50);
+
         for (phase = 2; phase < 6; phase = phase + 1) begin
             case_name = $sformatf("clock stopped at edge %0d", phase_edges[phase]);
             set_codes(2'b01, 2'b00);
@@ -396,6 +541,15 @@ module ammof_seq_tb;
             wait_clocks(5);
             start_clock;
             wait_clocks(40);
+
+            case_name = $sformatf("supply dip with the clock stopped at edge %0d", phase_edges[phase]);
+            wake_to(phase_edges[phase]);
+            stop_clock;
+            wait_clocks(5);
+            supply_dip(3);
+            wait_clocks(5);
+            start_clock;
+            wait_clocks(45);
         end
 
         case_name = "clock stopped low";
@@ -408,14 +562,16 @@ module ammof_seq_tb;
         clock_running = 1'b1;
         wait_clocks(40);
 
-        // Random PD pulses, glitches and code changes with a fixed seed
+        // Random PD and supply pulses, glitches and code changes with a fixed seed
         case_name = "random";
         random_seed = SEED;
-        for (step = 0; step < 400; step = step + 1) begin
-            case ($unsigned($random(random_seed)) % 8)
+        for (step = 0; step < 500; step = step + 1) begin
+            case ($unsigned($random(random_seed)) % 10)
                 0: power_down(1 + $unsigned($random(random_seed)) % 4);
                 1: pd_glitch(1 + $unsigned($random(random_seed)) % 200);
                 2, 3: set_codes($random(random_seed), $random(random_seed));
+                8: supply_dip(1 + $unsigned($random(random_seed)) % 4);
+                9: supply_glitch(1 + $unsigned($random(random_seed)) % 200);
                 default: ;
             endcase
             wait_clocks(1 + $unsigned($random(random_seed)) % 25);
