@@ -30,19 +30,29 @@ results=$work/results/$platform/ammof_seq/base
 logs=$work/logs/$platform/ammof_seq/base
 
 # TIMING
-# Both corners are loaded in one session after extraction. The derate comes from the SDC.
+# Both corners are loaded in one session after extraction. The derate comes from the SDC. The report stops
+# with an error when a reset pin has no recovery or removal check that the SDC does not explain.
 RESULTS_DIR=$results SDC=$root/flow/ammof_seq.sdc PLATFORM_DIR=$FLOW_HOME/platforms/$platform \
     openroad -no_init -threads 2 -exit "$root/flow/report_timing.tcl" > "$work/timing.log" 2>&1 || {
     tail -n 40 "$work/timing.log" >&2
     echo "flow: timing report failed, see $work/timing.log" >&2
     exit 1
 }
-setup=$(sed -n 's/^worst setup slack \([-0-9.eE+]*\)$/\1/p' "$work/timing.log")
-hold=$(sed -n 's/^worst hold slack \([-0-9.eE+]*\)$/\1/p' "$work/timing.log")
-test -n "$setup" && test -n "$hold" || { echo "flow: no slack in $work/timing.log" >&2; exit 1; }
+slack() {
+    sed -n "s/^worst $1 slack \([-0-9.eE+]*\)\$/\1/p" "$work/timing.log"
+}
+setup=$(slack setup)
+hold=$(slack hold)
+recovery=$(slack recovery)
+removal=$(slack removal)
+for value in "$setup" "$hold" "$recovery" "$removal"; do
+    test -n "$value" || { echo "flow: a slack is missing from $work/timing.log" >&2; exit 1; }
+done
 grep '^corner ' "$work/timing.log"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+echo "recovery_slack_ns = $recovery"
+echo "removal_slack_ns = $removal"
 
 # ROUTING
 violations=$(python3 - "$logs/5_2_route.json" <<'PYTHON'
