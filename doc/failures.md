@@ -414,3 +414,13 @@ that feed the MO-CCCA's input follower is 1.5 % narrower, so IB into X is 1.5 nA
 1.5 nA input current and moves the pin offset by K times 15 nA. The three codes now lie between -16.5 and
 +12.2 nA at tt, slow and fast (signoff sim lpgain at each corner, no mismatch), against 20 nA. The core's step
 itself is not cured, because that needs a change in the drawn core.
+
+## Sequencer state after a supply dip
+
+PD was the sequencer's only reset. After VDDD dipped to 0 V with PD low, every register came back in an
+arbitrary state, RUN included, so READY could rise at the first clock with no bias or settle phase and with
+a wrong Q code. A VDDA drop with VDDD up left READY high while the filter restarted with no reset.
+
+Fix: a second reset, supply_ok from the supply monitors, clears a three-stage synchroniser at once, and its
+last stage holds every other register in reset until three clocks after supply_ok rises. The wake-up then
+reruns from OFF with freshly sampled codes (doc/sequencer.md, section Supply reset).

@@ -1,15 +1,34 @@
 # Wake-up sequencer
 
 The sequencer (rtl/ammof_seq.sv) runs on the logic supply from the 1 MHz clock and is mapped to the kit's
-standard cells by Yosys (build/seq/ammof_seq.v). PD is its asynchronous reset. While PD is high the bias is
-off, the integrators are held in reset, the outputs are off and READY is low. After PD falls, two flip-flops
-synchronise it, the bias turns on, the integrators are released after the bias phase, and READY rises once
-the settle length of the held codes has passed.
+standard cells by Yosys (build/seq/ammof_seq.v). It has two asynchronous resets, PD from the host and
+supply_ok from the macro's supply monitors. While PD is high the bias is off, the integrators are held in
+reset, the outputs are off and READY is low. After PD falls, two flip-flops synchronise it, the bias turns
+on, the integrators are released after the bias phase, and READY rises once the settle length of the held
+codes has passed.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 1 MHz clock |
+| pd | in | power-down, asynchronous, active high |
+| f0[1:0] | in | f0 code, taken during BIAS |
+| q[1:0] | in | Q code, taken during BIAS |
+| supply_ok | in | supply reset, asynchronous, active low: low while a supply is absent or has just returned |
+| bias_en | out | bias on |
+| rst_int | out | integrator reset |
+| out_en | out | output mirrors on |
+| ready | out | READY |
+| cap_b1, cap_b2 | out | capacitor unit selects of the f0 code |
+| ia_hi, n_third | out | MO-CCCA and output mirror selects of the Q code |
+
+The mapped netlist keeps this port order, which both SPICE views (build/seq/ammof_seq.spice and
+build/seq/ammof_seq_cosim.spice) follow after VDDD and VSS. In the d_cosim wrapper (sim/ammof_seq_cosim.v)
+supply_ok is bit 6 of the input vector.
 
 ## Phases
 
 Every output is registered, so the table gives the rising clock edge at which each output changes, counted
-from the first edge that sees PD low.
+from the first edge that sees PD low after any supply reset has been released.
 
 | Phase | Edges | bias_en | rst_int | out_en, READY |
 |---|---|---|---|---|
@@ -23,11 +42,13 @@ nine clock periods before rst_int falls. N_S comes from the settle length table 
 from the wake runs. READY therefore rises 40 clocks after PD falls at the 50 kHz, Q = 0.707 code and 21
 clocks after it at the 200 kHz, Q = 0.707 code.
 
+## Codes
+
 F0 and Q are taken during BIAS only. At each edge e from 4 to 11 the code registers compare the synchronised
 samples of edges e-3 and e-2 and take them when they are equal. A code must therefore be steady over two
 consecutive edges among edges 1 to 9, and the last such pair wins. With no equal pair the codes keep their
-reset value 00. From SETTLE on the codes are frozen until the next power-down, so the gain never steps while
-READY is high.
+reset value 00. From SETTLE on the codes are frozen until the next power-down or supply reset, so the gain
+never steps while READY is high.
 
 | F0 code | f0 | cap_b1 | cap_b2 |
 |---|---|---|---|
@@ -41,14 +62,30 @@ READY is high.
 | 01 | 1 | 1 | 0 |
 | 10, 11 | 3 | 1 | 1 |
 
+## Supply reset
+
+A low supply_ok clears a three-stage synchroniser (supply_sync) at once, and its last stage holds every other
+register in reset, exactly as PD high does. The outputs therefore reach the powered-down state (bias_en 0,
+rst_int 1, out_en 0, READY 0, the selects of code 00) within a few gate delays of supply_ok falling, whatever
+the registers held, and with or without a clock. After supply_ok rises, the synchroniser fills on the next
+three rising edges and releases the reset after the third. The sequence then runs from OFF as after a PD
+release, with the PD synchroniser, BIAS with freshly sampled codes, SETTLE and RUN. With PD already low, READY
+therefore rises 3 + 12 + N_S edges after supply_ok rises. With PD high the supply reset changes nothing that
+PD does not already hold, and with the clock stopped the reset is never released, so READY stays low.
+
+Only the three synchroniser stages see the raw supply_ok. A release close to a clock edge can leave the
+first stage metastable, and the two stages behind it resolve it, so the release may come one clock later.
+
 ## Testbench
 
 The testbench (tb/ammof_seq_tb.sv) holds a model of the sequence written as a count of clock edges since PD
-fell, with the sampled codes kept in a short history. It shares no code with the RTL. All eight outputs are
-compared with the model once every clock period, 750 ns after the rising edge, and at the same rate while
-the clock is stopped. They are also compared 1 ns after every PD rise, which checks that the reset acts at
-once. An unknown output counts as a mismatch. Stimulus changes 300 ns after a rising edge, so no input
-change meets a clock edge.
+fell, with the sampled codes kept in a short history. The model starts counting only once three edges have
+passed since supply_ok rose. It shares no code with the RTL. All eight outputs are compared with the model
+once every clock period, 750 ns after the rising edge, and at the same rate while the clock is stopped.
+They are also compared 1 ns after every PD rise and every supply_ok fall, which checks that both resets act
+at once. An unknown output counts as a mismatch. Stimulus changes 300 ns after a rising edge, so no input
+change meets a clock edge. The supply cases also count the clocks to READY at the pin and compare the
+selects with those of the new code, apart from the model.
 
 | Case | What it shows |
 |---|---|
@@ -62,13 +99,24 @@ change meets a clock edge.
 | Codes changed in SETTLE and in RUN | the codes hold until the next power-down and are taken after it |
 | Clock stopped before PD falls | READY stays low for 300 us, and the sequence completes once the clock runs |
 | Clock stopped in BIAS, SETTLE and RUN, held high or low | the outputs hold, and PD still resets them |
-| 400 random steps with a fixed seed | PD pulses, glitches and code changes mixed |
+| supply_ok low for one to three clocks at edges 1, 2, 6, 11, 20 and 60, with new codes set while it is low | every output is powered down 1 ns after supply_ok falls, READY rises 3 + 12 + N_S clocks after it rises, with the selects of the new codes |
+| supply_ok glitches of 1, 5 and 50 ns at the same edges | the supply reset acts on a pulse of any width and the wake-up reruns from OFF |
+| supply_ok low while PD is high | PD alone sets the wake-up |
+| PD released 0 to 4 edges after supply_ok rises | the wake-up starts only once both resets are released |
+| supply_ok low when PD falls, held 10 clocks | nothing starts until three clocks after supply_ok rises |
+| Clock stopped in RUN through a supply_ok pulse | READY stays low for 300 us, and the wake-up completes once the clock runs |
+| supply_ok pulse with the clock stopped in BIAS, SETTLE and RUN | the outputs reset at once, and the wake-up reruns once the clock runs |
+| 500 random steps with a fixed seed | PD and supply_ok pulses, glitches and code changes mixed |
 
 The reset test (tb/ammof_seq_reset_tb.sv) runs on the mapped netlist. It holds two instances from unknown
 registers, one with its clock stopped and one with its clock running, with codes unknown (x) on one and
-floating (z) on the other. PD goes from unknown to high, stays high while the clocks are swapped, falls,
-pulses with the clocks running, and is asserted and released with both clocks stopped. Every output is read
-once a microsecond and 1 ns after each PD change, and each x or z counts.
+floating (z) on the other, and supply_ok high. PD goes from unknown to high, stays high while the clocks are
+swapped, falls, pulses with the clocks running, and is asserted and released with both clocks stopped. A
+second pair, also from unknown registers, keeps PD low and takes its reset from supply_ok alone. supply_ok
+goes from unknown to low, stays low while the clocks are swapped, and is released with one clock stopped
+and one running. The stopped clock is then started, and supply_ok pulses with both clocks running and with
+both stopped. Every output is read once a microsecond and 1 ns after each PD or supply_ok change, from the
+first assertion of that pair's reset on, and each x or z counts.
 
 `make seq-tb` and the bench seq_tb run both simulations of the testbench and the reset test. The bench adds
 the mismatches of the RTL and of the mapped netlist into failures and prints the reset test's count as
@@ -79,12 +127,14 @@ stays unknown, so the bench fails there.
 
 | Figure | Value | Checks |
 |---|---|---|
-| seq_tb.failures | 0 | 93,048 on the RTL and 93,048 on the mapped netlist |
-| seq_tb.x_after_reset | 0 | 3,008 |
+| seq_tb.failures | 0 | 125,639 on the RTL and 125,639 on the mapped netlist |
+| seq_tb.x_after_reset | 0 | 6,512 |
 
-These figures are from `signoff sim signoff/ammof.toml seq_tb --out build/run_seq_tb` at d815254. The
-planted fault, READY raised at the start of SETTLE, gives 5,868 failures. Before the bench was entered we
-also checked that it fails on these changes to a copy of the RTL:
+These figures are from `signoff sim signoff/ammof.toml seq_tb --corner tt --out /tmp/seq/tb2` at 9eeef43,
+on the RTL and on the mapped netlist in Icarus. The planted fault, READY raised at the start of SETTLE,
+gives 9,126 failures (scripts/seq_tb.sh on a patched copy at d6047c6, which holds the same RTL and
+testbench). Before the bench was entered we also checked that it fails on these changes to a copy of the
+RTL:
 
 - READY raised during SETTLE
 - one clock less of settle at the 100 kHz, Q = 1 code
@@ -94,6 +144,20 @@ also checked that it fails on these changes to a copy of the RTL:
 - bias_en without its early term
 - PD passed through one synchroniser stage instead of two
 - F0 code 11 decoded apart from 10 at Q = 1
+
+The supply reset was checked the same way, with both simulations run on the RTL copy at d6047c6. The
+testbench's mismatches are given first and the reset test's unknown outputs second.
+
+| Change | Mismatches | Unknown |
+|---|---|---|
+| two synchroniser stages instead of three | 821 | 0 |
+| four synchroniser stages | 660 | 0 |
+| synchroniser cleared at the clock, not at once | 7,866 | 184 |
+| supply_ok straight into the reset, with no synchroniser | 2,185 | 0 |
+| output register reset by PD alone | 1,887 | 92 |
+| phase register reset by PD alone | 13,863 | 0 |
+| PD synchroniser reset by PD alone | 1,517 | 0 |
+| code registers not cleared by the reset | 3,585 | 440 |
 
 ## Place and route
 
@@ -110,18 +174,35 @@ The constraints (flow/ammof_seq.sdc) are:
 - a 1 MHz clock with 1 ns of setup uncertainty
 - a 5 % derate (0.95 early, 1.05 late)
 - 200 ns of external delay on every output
-- no timed path from PD, F0 or Q, because all three are asynchronous to the clock and synchronised inside
+- no timed path from PD, F0, Q or supply_ok, because all four are asynchronous to the clock and
+  synchronised inside
+- the release of every reset pin from the last supply_sync stage timed as recovery and removal, because it
+  is a clocked path
+
+The raw releases are not timed. The registers that PD releases keep their reset value until the
+synchronised PD falls, and supply_ok releases only the synchroniser, whose first stage alone loads a new
+value. After the two corners are loaded, flow/report_timing.tcl lists every RESET_B and SET_B pin. Each must
+end a recovery and a removal check at both corners, unless its whole fan-in is the supply_ok port (the three
+synchroniser stages). Any other pin without a check, or no recovery or removal path at all, stops the report
+with a plain message and the script prints no figures. setup_slack_ns and hold_slack_ns are the worst slack
+of every max and min check, the reset pins included. The project's rows flow_recovery and flow_removal
+(signoff/ammof.toml) require recovery_slack_ns and removal_slack_ns to be at least 0 ns.
 
 The clock tree uses clusters of 8 sinks to respect the kit's fanout limit, hold is repaired to 0.1 ns, and
 the fill has no decap cells. The flow's `make lvs` fails as installed and is not used.
 
 | Figure | Slow | Fast | Printed |
 |---|---|---|---|
-| flow.setup_slack_ns | 797.745 | 798.494 | 797.745 |
-| flow.hold_slack_ns | 0.271 | 0.115 | 0.115 |
+| flow.setup_slack_ns | 797.704 | 798.477 | 797.704 |
+| flow.hold_slack_ns | 0.268 | 0.114 | 0.114 |
+| flow.recovery_slack_ns | 997.652 | 998.473 | 997.652 |
+| flow.removal_slack_ns | 0.673 | 0.267 | 0.267 |
 | flow.route_violations | | | 0 |
 
-These figures are from `signoff sim signoff/ammof.toml flow --out build/run_flow` on the routed and
-extracted block at d815254. The block has 172 instances on a core of 7,887 um2 at 35 % utilisation. The
-flow took 77 s and the whole bench 78 s. The output delay sets the setup slack. The worst hold path is the
-first synchroniser stage of F0, a flip-flop output straight into the next flip-flop, and needs no buffer.
+These figures are from `signoff sim signoff/ammof.toml flow --corner tt --out /tmp/seq/flow2` on the routed
+and extracted block at 9eeef43. Recovery and removal were checked on 30 reset pins at each corner, and the
+3 pins of the supply synchroniser were left untimed. The block has 188 instances after the clock tree on a
+core of 9,027 um2 at 34 % utilisation. The stock flow took 132 s. The output delay sets the setup slack.
+The worst hold path is the first synchroniser stage of Q, a flip-flop output straight into the next
+flip-flop, and needs no buffer. The worst removal path runs from the last supply_sync stage through one
+reset gate to the second Q synchroniser stage.
