@@ -4,7 +4,7 @@ module ammof_seq (
     input  logic       pd,        // power-down, asynchronous, active high
     input  logic [1:0] f0,        // 00 50 kHz, 01 100 kHz, 1x 200 kHz
     input  logic [1:0] q,         // 00 0.707, 01 1, 1x 3
-    input  logic       supply_ok, // both supplies present, asynchronous, active low
+    input  logic       supply_ok, // supply reset, asynchronous, active low
     output logic       bias_en,
     output logic       rst_int,
     output logic       out_en,
