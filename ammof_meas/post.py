@@ -13,6 +13,7 @@ Q_CODES = ("0707", "1", "3")
 READY_SLACK_S = 2e-6     # envelope within 5 % one pilot period and this much after READY
 GLITCH_WINDOW_S = 2e-6
 TURN_ON_S = 0.5e-6       # band-pass output settled this long after READY
+OFF_AFTER_LOSS_S = 10e-6  # outputs off this long after a supply is lost
 
 
 def logged(folder, name):
@@ -82,12 +83,51 @@ def ringdown(folder):
 def wake(folder):
     data = read(Path(folder) / "wake.txt")
     time = column(data, "time")
-    bp = column(data, "i(vibp)")
-    lp = column(data, "i(vilp)")
-    pilot = logged(folder, "pilot_hz")
-    release = logged(folder, "release_s")
     vddd = logged(folder, "vddd_v")
     ready = ready_time(time, column(data, "v(ready)"), vddd / 2)
+    return wake_figures(data, logged(folder, "pilot_hz"), logged(folder, "release_s"), ready)
+
+
+def rewake(folder):
+    """Supply lost from an awake macro and restored: READY's fall, then a whole new wake-up.
+
+    The outputs are read from OFF_AFTER_LOSS_S after the loss until the supply is back, and then, as in a
+    wake-up, from its return until the new READY.
+    """
+    data = read(Path(folder) / "wake.txt")
+    time = column(data, "time")
+    vddd = logged(folder, "vddd_v")
+    loss = logged(folder, "loss_s")
+    release = logged(folder, "release_s")
+    if not loss < release < time[-1]:
+        raise MeasurementError(f"loss at {loss:g} s and return at {release:g} s do not fit the run")
+    ready = np.asarray(column(data, "v(ready)"))
+    if not np.any((time < loss) & (ready > vddd / 2)):
+        raise MeasurementError("READY was not high before the supply was lost")
+    low = np.nonzero((time >= loss) & (ready < vddd / 2))[0]
+    if not len(low):
+        raise MeasurementError("READY never fell after the supply was lost")
+    fall = float(time[low[0]])
+
+    # The new READY is looked for once the supply is back. Before that, READY on a returning VDDD is printed.
+    later = time >= release
+    new_ready = ready_time(time[later], ready[later], vddd / 2)
+    returning = (time > fall) & (time < release)
+    absent = (time >= loss + OFF_AFTER_LOSS_S) & (time <= release)
+    if not np.any(absent):
+        raise MeasurementError(f"the supply is back less than {OFF_AFTER_LOSS_S * 1e6:g} us after its loss")
+    outputs = np.maximum(np.abs(column(data, "i(vibp)")[absent]), np.abs(column(data, "i(vilp)")[absent]))
+    return ([("ready_fall_us", (fall - loss) * 1e6), ("ready_absent_max_v", float(np.max(ready[returning]))),
+             ("iout_absent_na", float(np.max(outputs)) * 1e9)]
+            + wake_figures(data, logged(folder, "pilot_hz"), release, new_ready))
+
+
+def wake_figures(data, pilot, release, ready):
+    time = column(data, "time")
+    bp = column(data, "i(vibp)")
+    lp = column(data, "i(vilp)")
+    if ready <= release:
+        raise MeasurementError("READY rose before the release")
 
     # envelope on a 0.5 us grid at every pilot frequency
     steps = max(10, int(round(2e6 / pilot)))
@@ -240,7 +280,7 @@ def pilot(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "func": func,
+BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "rewake": rewake, "func": func,
            "transfer": transfer, "pilot": pilot}
 
 

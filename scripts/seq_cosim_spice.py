@@ -25,8 +25,10 @@ def main(vvp, output):
         "* flip-flops stop ngspice with 'timestep too small' at clock edges. The benches define the model",
         f"* seq_logic, a d_cosim of {vvp}, because only they know the project's root.",
         "aadc [" + " ".join(f"{name}_b" for name in INPUTS) + "] [" + " ".join(f"{name}_d" for name in INPUTS) + "] seq_adc",
+        "* The wrapper freezes its inputs while VDDD itself reads low, as flops without a supply would.",
+        "aadcs [VDDD] [vddd_d] seq_adc",
         "* d_cosim takes each vector most significant bit first. One threshold keeps X off the clock.",
-        "aseq [" + " ".join(f"{name}_d" for name in reversed(INPUTS)) + "] ["
+        "aseq [vddd_d " + " ".join(f"{name}_d" for name in reversed(INPUTS)) + "] ["
         + " ".join(f"{name}_d" for name in reversed(OUTPUTS)) + "] seq_logic",
         "adac [" + " ".join(f"{name}_d" for name in OUTPUTS) + "] [" + " ".join(f"{name}_a" for name in OUTPUTS) + "] seq_dac",
         ".model seq_adc adc_bridge in_low=0.55 in_high=0.55",

@@ -94,9 +94,9 @@ def write_columns(folder, time, bp, lp, ready, node, vcm):
     (folder / "wake.txt").write_text("\n".join(rows) + "\n")
 
 
-def write_wake(folder, ready_at=36.5e-6, bp_bump=0.0, bp_leak=0.0, invert_ready=False, node_tau=2e-6):
+def write_wake(folder, ready_at=36.5e-6, bp_bump=0.0, bp_leak=0.0, invert_ready=False, node_tau=2e-6, end=110e-6):
     pilot = 100e3
-    time = np.arange(0, 110e-6 + 1e-9, 20e-9)
+    time = np.arange(0, end + 1e-9, 20e-9)
     on = time >= ready_at + 30e-9
     since = np.where(on, time - ready_at - 30e-9, 0.0)
     bp = np.where(on, (2e-6 + 0.4e-6 * np.sin(2 * np.pi * pilot * time)) * (1 - np.exp(-since / 0.1e-6)), bp_leak)
@@ -187,3 +187,74 @@ def test_wake_without_node_fails(tmp_path):
     (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasurementError):
         post.wake(tmp_path)
+
+
+# SUPPLY LOSS AND RETURN
+def write_rewake(folder, fall_at=41e-6, ready_at=90e-6, leak_at=None, leak=0.0):
+    """Awake until 40 us, supply back at 62 us, a new READY at ready_at with outputs as in write_wake."""
+    write_wake(folder, ready_at=ready_at, end=170e-6)
+    data = wrdata.read(folder / "wake.txt")
+    time = data["time"]
+    awake = time < fall_at
+    bp = np.where(awake, 2e-6, data["i(vibp)"])
+    lp = np.where(awake, 2.4e-6, data["i(vilp)"])
+    ready = np.where(awake & (time > 34e-6), 1.2, data["v(ready)"])
+    if leak_at is not None:
+        bp = bp + leak * np.exp(-0.5 * ((time - leak_at) / 0.2e-6) ** 2)
+    node = data["v(xdut.xanalog.n1)"]
+    write_columns(folder, time, bp, lp, ready, node, data["v(xdut.xanalog.vcm)"])
+    (folder / "run.log").write_text("pilot_hz = 100000\nloss_s = 40e-6\nrelease_s = 62e-6\nvddd_v = 1.2\n")
+
+
+def test_rewake_figures(tmp_path):
+    write_rewake(tmp_path)
+    named = dict(post.rewake(tmp_path))
+    assert named["ready_fall_us"] == pytest.approx(1.0, abs=0.03)
+    assert named["t_ready_us"] == pytest.approx(28.0, abs=0.03)
+    assert named["iout_absent_na"] < 1e-3
+    assert named["ready_absent_max_v"] < 1e-3
+    assert named["ready_margin_us"] > 0
+
+
+def test_rewake_with_ready_high_at_the_return_fails(tmp_path):
+    write_rewake(tmp_path)
+    data = wrdata.read(tmp_path / "wake.txt")
+    time = data["time"]
+    ready = np.where((time > 61e-6) & (time < 63e-6), 1.2, data["v(ready)"])
+    write_columns(tmp_path, time, data["i(vibp)"], data["i(vilp)"], ready, data["v(xdut.xanalog.n1)"],
+                  data["v(xdut.xanalog.vcm)"])
+    with pytest.raises(MeasurementError):
+        post.rewake(tmp_path)
+
+
+def test_rewake_reads_outputs_while_the_supply_is_away(tmp_path):
+    write_rewake(tmp_path, leak_at=55e-6, leak=7e-9)
+    named = dict(post.rewake(tmp_path))
+    assert named["iout_absent_na"] == pytest.approx(7, rel=0.02)
+    assert named["iout_early_na"] < 1e-3
+
+
+def test_rewake_reads_outputs_before_the_new_ready(tmp_path):
+    write_rewake(tmp_path, leak_at=75e-6, leak=4e-9)
+    named = dict(post.rewake(tmp_path))
+    assert named["iout_early_na"] == pytest.approx(4, rel=0.02)
+    assert named["iout_absent_na"] < 1e-3
+
+
+def test_rewake_without_a_fall_of_ready_fails(tmp_path):
+    write_rewake(tmp_path, fall_at=95e-6, ready_at=90e-6)
+    with pytest.raises(MeasurementError):
+        post.rewake(tmp_path)
+
+
+def test_rewake_with_ready_back_before_the_supply_fails(tmp_path):
+    write_rewake(tmp_path, ready_at=55e-6)
+    with pytest.raises(MeasurementError):
+        post.rewake(tmp_path)
+
+
+def test_rewake_with_swapped_loss_and_return_fails(tmp_path):
+    write_rewake(tmp_path)
+    (tmp_path / "run.log").write_text("pilot_hz = 100000\nloss_s = 62e-6\nrelease_s = 40e-6\nvddd_v = 1.2\n")
+    with pytest.raises(MeasurementError):
+        post.rewake(tmp_path)
