@@ -42,8 +42,8 @@ DEVICES = read_devices()
 
 # FLOORPLAN
 # A row lists its devices left to right. A name with "/" is drawn drain left, otherwise source left.
-# "dummy" is a unit with every terminal on the row's supply. Each inner list of tracks shares one
-# Metal3 line in the channel above the row, so only nets with no common span share it.
+# "dummy" is a unit with every terminal on the row's supply, as are the netlist's xdummy devices. Each inner
+# list of tracks shares one Metal3 line in the channel above the row, so only nets with no common span share it.
 LATIN = [("ref", "out", "dummy"), ("out", "dummy", "ref"), ("dummy", "ref", "out")]
 
 
@@ -54,9 +54,9 @@ def centroid_row(index, ref, out, ref_cascode, out_cascode, dummy_size):
 
 
 ROWS = [
-    dict(kind="n", devices=["xmi1b", "xmi1a", "xmic1", "xmi2b", "xmi2a", "xmic2"],
+    dict(kind="n", devices=["xdummy_ia1", "xmi1b", "xmi1a", "xmic1", "xmi2b", "xmi2a", "xmic2"],
          tracks=[["is1", "ia1", "is2", "ia2"], ["VBN"], ["VBNC"], ["P2"]]),
-    dict(kind="n", devices=["xmi3b", "xmi3a", "xmic3", "xmi4b", "xmi4a", "xmic4", "xmih4"],
+    dict(kind="n", devices=["xdummy_ia3", "xmi3b", "xmi3a", "xmic3", "xmi4b", "xmi4a", "xmic4", "xmih4"],
          tracks=[["is3", "ia3", "is4", "ia4", "ih4"], ["VBN"], ["VBNC"], ["P2"], ["IAHI"]]),
     dict(kind="p", island=True, devices=["xms2", "xmab", "xmbb"],
          tracks=[["P1"], ["P2"], ["A"], ["SA"], ["B"], ["SB"]]),
@@ -68,10 +68,11 @@ ROWS = [
          tracks=[["db2", "sb2"], ["ob2"], ["SB"], ["VBNC"], ["N1"], ["NTHIRDB"]]),
     dict(kind="n", devices=[*centroid_row(3, "xmdb", "xmob", "xmdbc", "xmobc", (0.4, 5.3)), "xmosb3"],
          tracks=[["db3", "sb3"], ["ob3"], ["SB"], ["VBNC"], ["N1"], ["NTHIRDB"]]),
-    dict(kind="n", devices=["xsna", "/xmdac1", "/xmda1", "xmqa1", "xmqac1", "/xmdac2", "/xmda2", "xmqa2", "xmqac2",
-                            "xmsq2", "/xmdac3", "/xmda3", "xmqa3", "xmqac3", "xmsq3"],
-         tracks=[["da1", "qa1", "da2", "qa2", "sq2", "da3", "qa3", "sq3"], ["ENB"], ["SA"], ["VBNC"], ["PA"],
-                 ["NTHIRDB"]]),
+    dict(kind="n", devices=["xsna", "/xmdac1", "/xmdac2", "/xmdac3", "/xmqac1", "/xmqac2", "xmsq2", "/xmqac3",
+                            "xmsq3", "xdummy_sa1", "/xmda1", "xmqa2", "xmqa1", "/xmda2", "xmqa3", "/xmda3",
+                            "xdummy_sa2"],
+         tracks=[["sq2", "sq3"], ["da1"], ["da2"], ["da3"], ["qa1"], ["qa2"], ["qa3"], ["ENB"], ["SA"], ["VBNC"],
+                 ["PA"], ["NTHIRDB"]]),
     dict(kind="p", devices=[*centroid_row(1, "xmpa", "xmoa", "xmpac", "xmoac", (0.8, 2.65)), "xsppa"],
          tracks=[["pa1"], ["oa1"], ["PA"], ["VBPC"], ["N1"], ["EN"]]),
     dict(kind="p", devices=centroid_row(2, "xmpa", "xmoa", "xmpac", "xmoac", (0.8, 2.65)),
@@ -162,7 +163,7 @@ def main(gds):
                     terminals.append((net, xt, base + w - 0.145))
                 if row.get("island") and net == bulk:
                     sheet.box(M1, xt - 0.13, base - TIE_DROP - 0.3, xt + 0.13, base + 0.3)
-            if gate == supply and name == "dummy":
+            if gate == supply:
                 sheet.box(M1, xl - 0.13, base + w - 0.29, xl + 0.13, base + w + 0.57)
                 sheet.box(M1, xl - 0.13, base + w + 0.23, xg + 0.145, base + w + 0.57)
             else:
@@ -201,6 +202,13 @@ def main(gds):
         channels.append((index, tracks, terminals, row))
         top = first + (len(row["tracks"]) - 1) * TRACK + 0.15
         base = snap(top + 1.0 + TIE_DROP + 1.0)
+
+    # EVERY NETLIST DEVICE EXACTLY ONCE
+    names = [name for _, name, *_ in placed if name != "dummy"]
+    unplaced = sorted(set(DEVICES) - set(names))
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if unplaced or twice:
+        raise RuntimeError(f"not placed: {unplaced}, placed twice: {twice}")
 
     # SPINES
     for slot, net in enumerate(SPINES):

@@ -92,4 +92,11 @@ xsppa PA EN VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 xsna SA ENB VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 xsnb SB ENB VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 
+* ROW-END DUMMIES
+* The diodes and copies of sum A form one run between two dummies, and the IA sinks start a row.
+xdummy_sa1 VSS VSS VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xdummy_sa2 VSS VSS VSS VSS sg13_hv_nmos w=0.4u l=5.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xdummy_ia1 VSS VSS VSS VSS sg13_hv_nmos w=1.97u l=10u as=0.98p ad=0.98p ps=4.9u pd=4.9u
+xdummy_ia3 VSS VSS VSS VSS sg13_hv_nmos w=1.97u l=10u as=0.98p ad=0.98p ps=4.9u pd=4.9u
+
 .ends ammof_mocca_core
