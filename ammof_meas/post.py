@@ -72,11 +72,17 @@ def thd(folder):
 
 
 def ringdown(folder):
-    data = read(Path(folder) / "ring.txt")
-    pilot = logged(folder, "pilot_hz")
-    stop = logged(folder, "stop_s")
-    value = signals.ringdown_percent(column(data, "time"), column(data, "i(vibp)"), pilot, stop, 60e-6)
-    return [("residual_pct", value)]
+    """Decay Q of the free response on every Q code, and the residual 60 us after the stop at Q = 3."""
+    figures = []
+    for code in Q_CODES:
+        data = read(Path(folder) / f"ring_q{code}.txt")
+        time, output = column(data, "time"), column(data, "i(vibp)")
+        pilot = logged(folder, f"pilot_hz_q{code}")
+        stop = logged(folder, f"stop_s_q{code}")
+        figures.append((f"decay_q_{code}", signals.decay_q(time, output, pilot, stop)))
+        if code == "3":
+            figures.append(("residual_pct", signals.ringdown_percent(time, output, pilot, stop, 60e-6)))
+    return figures
 
 
 def wake(folder):

@@ -1,5 +1,6 @@
 """Figures from frequency responses and waveforms."""
 import numpy as np
+from scipy import optimize
 
 from .wrdata import MeasurementError
 
@@ -222,6 +223,96 @@ def ringdown_percent(time, signal, frequency, stop_time, delay):
         raise MeasurementError("no tone before the stop")
     after = abs(tone(time, signal, frequency, stop_time + delay - 1 / frequency, 1))
     return 100 * after / before
+
+
+def _damped_basis(phase, decay, turn):
+    envelope = np.exp(-decay * phase)
+    return np.column_stack([envelope * np.cos(turn * phase), envelope * np.sin(turn * phase), np.ones_like(phase)])
+
+
+def _damped_fit(phase, values, decay, turn):
+    """Damped sinusoid and offset, linear terms solved for each decay and turn: (residual, coefficients)."""
+    basis = _damped_basis(phase, decay, turn)
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return basis @ coefficients - values, coefficients
+
+
+def _prony_estimate(phase, values):
+    """Decay and turn per radian of the pilot from a two-pole linear prediction with an offset."""
+    step = phase[1] - phase[0]
+    basis = np.column_stack([values[1:-1], values[:-2], np.ones(len(values) - 2)])
+    (first, second, _), *_ = np.linalg.lstsq(basis, values[2:], rcond=None)
+    discriminant = first ** 2 + 4 * second
+    if discriminant >= 0:
+        raise MeasurementError("free response does not oscillate")
+    radius = np.sqrt(-second)
+    angle = np.arctan2(np.sqrt(-discriminant), first)
+    return -np.log(radius) / step, angle / step
+
+
+def fit_free_response(time, signal, frequency, stop_time, skip_periods=0.1, time_constants=5.0,
+                      max_residual=0.02, steady_tolerance=0.05):
+    """Damped sinusoid A exp(-alpha t) cos(omega t + phi) + c fitted to the response after a burst at frequency.
+
+    The fit starts skip_periods after stop_time, so that the fast parasitic poles have died away, and spans
+    time_constants of the fitted envelope. The tone must be steady over the two periods before the stop, so
+    that a late stop time cannot pass. Returns a dict with quality, alpha and omega (1/s), the window
+    (start, end), the linear coefficients on the window's time from start and the rms residual.
+    """
+    time = _check_scale(time, "time")
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != time.shape:
+        raise MeasurementError("signal does not match the time scale")
+    period = 1 / frequency
+    radians = 2 * np.pi * frequency
+
+    # steady tone before the stop
+    last = abs(tone(time, signal, frequency, stop_time - period, 1))
+    earlier = abs(tone(time, signal, frequency, stop_time - 2 * period, 1))
+    if last <= 1e-6 * float(np.max(np.abs(signal))):
+        raise MeasurementError("no tone before the stop")
+    if abs(earlier / last - 1) > steady_tolerance:
+        raise MeasurementError(f"tone not steady before the stop ({earlier:.4g} then {last:.4g})")
+
+    # first estimate over one period
+    start = stop_time + skip_periods * period
+    grid, values = uniform(time, signal, start, start + period, 32 * frequency)
+    decay, turn = _prony_estimate(radians * (grid - start), values)
+
+    # The window follows the fitted decay, so the fit runs twice.
+    for _ in range(2):
+        if not (np.isfinite(decay) and decay > 0):
+            raise MeasurementError("free response does not decay")
+        length = time_constants / (radians * decay)
+        if start + 2 * length / time_constants > time[-1]:
+            raise MeasurementError("run ends within two time constants of the free response")
+        end = min(start + length, time[-1])
+        samples = np.count_nonzero((time >= start) & (time <= end))
+        if samples < 32:
+            raise MeasurementError(f"only {samples} samples in the fit window")
+        grid, values = uniform(time, signal, start, end, 64 * frequency)
+        phase = radians * (grid - start)
+        result = optimize.least_squares(lambda p: _damped_fit(phase, values, *p)[0], [decay, turn],
+                                        x_scale=[max(decay, 1e-3), turn], method="lm")
+        if not result.success or not np.all(np.isfinite(result.x)):
+            raise MeasurementError(f"damped sinusoid fit did not converge ({result.message})")
+        decay, turn = result.x[0], abs(result.x[1])
+
+    if not decay > 0:
+        raise MeasurementError("free response does not decay")
+    residual, coefficients = _damped_fit(phase, values, decay, turn)
+    amplitude = float(np.hypot(coefficients[0], coefficients[1]))
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    if not amplitude > 0 or rms > max_residual * amplitude:
+        raise MeasurementError(f"damped sinusoid leaves an rms residual of {rms:.3g} on an amplitude of "
+                               f"{amplitude:.3g}")
+    return {"quality": float(np.hypot(decay, turn) / (2 * decay)), "alpha": decay * radians,
+            "omega": turn * radians, "start": start, "end": end, "coefficients": coefficients, "rms": rms}
+
+
+def decay_q(time, signal, frequency, stop_time):
+    """Q of the free response after a burst that stops at stop_time: sqrt(alpha^2 + omega^2) / (2 alpha)."""
+    return fit_free_response(time, signal, frequency, stop_time)["quality"]
 
 
 def worst_relative_error(measured, expected):

@@ -63,6 +63,90 @@ def test_logged_figure_is_read(tmp_path):
     assert post.logged(tmp_path, "stop_s") == pytest.approx(1.5e-4)
 
 
+# RING-DOWN
+# Burst, tail and step of each Q code as bench/ringdown.sp runs them.
+RING_TIMING = {"0707": (40e-6, 25e-6, 100e-9), "1": (40e-6, 25e-6, 100e-9), "3": (100e-6, 70e-6, 20e-9)}
+
+
+def write_ring(folder, qualities, pilot=99.5e3):
+    """A clean band-pass biquad's burst and free response per Q code, with the deck's log lines."""
+    w0 = 2 * np.pi * pilot
+    log = []
+    for code, quality in zip(post.Q_CODES, qualities):
+        burst, tail, step = RING_TIMING[code]
+        stop = (np.floor(burst * pilot) + 1) / pilot
+        time = np.arange(0, stop + tail, step)
+        drive = 0.4e-6 * np.sin(w0 * time) * (time < stop)
+        _, output, _ = signal.lsim(signal.lti([w0 / quality, 0], [1, w0 / quality, w0 ** 2]), drive, time)
+        rows = [" time i(vibp)"] + [f" {t:.9e} {2e-6 + y:.9e}" for t, y in zip(time, output)]
+        (folder / f"ring_q{code}.txt").write_text("\n".join(rows) + "\n")
+        log += [f"pilot_hz_q{code} = {pilot:.6g}", f"stop_s_q{code} = {stop:.6g}"]
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+
+
+@pytest.mark.parametrize("qualities", [(0.72, 1.05, 2.9), (0.5656, 0.8, 2.4), (0.8484, 1.2, 3.6)])
+def test_ringdown_figures(tmp_path, qualities):
+    write_ring(tmp_path, qualities)
+    named = dict(post.ringdown(tmp_path))
+    for code, quality in zip(post.Q_CODES, qualities):
+        assert named[f"decay_q_{code}"] == pytest.approx(quality, rel=0.01)
+    tau = 2 * qualities[2] / (2 * np.pi * 99.5e3)
+    assert named["residual_pct"] == pytest.approx(100 * np.exp(-(60e-6 - 0.5 / 99.5e3) / tau), rel=0.1)
+
+
+def test_ringdown_missing_code_fails(tmp_path):
+    write_ring(tmp_path, (0.72, 1.05, 2.9))
+    (tmp_path / "ring_q1.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.ringdown(tmp_path)
+
+
+def test_ringdown_truncated_row_fails(tmp_path):
+    write_ring(tmp_path, (0.72, 1.05, 2.9))
+    path = tmp_path / "ring_q3.txt"
+    lines = path.read_text().splitlines()
+    half = len(lines) // 2
+    path.write_text("\n".join(lines[:half] + [lines[half].split()[0]]) + "\n")
+    with pytest.raises(MeasurementError):
+        post.ringdown(tmp_path)
+
+
+def test_ringdown_run_cut_short_fails(tmp_path):
+    write_ring(tmp_path, (0.72, 1.05, 2.9))
+    path = tmp_path / "ring_q3.txt"
+    lines = path.read_text().splitlines()
+    stop = post.logged(tmp_path, "stop_s_q3")
+    kept = [line for line in lines[1:] if float(line.split()[0]) < stop + 10e-6]
+    path.write_text("\n".join([lines[0]] + kept) + "\n")
+    with pytest.raises(MeasurementError):
+        post.ringdown(tmp_path)
+
+
+def test_ringdown_garbled_line_fails(tmp_path):
+    write_ring(tmp_path, (0.72, 1.05, 2.9))
+    shutil.copy(CASES / "garbled_ring.txt", tmp_path / "ring_q0707.txt")
+    with pytest.raises(MeasurementError):
+        post.ringdown(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [("0707", "3"), ("3", "0707"), ("1", "3")])
+def test_ringdown_swapped_stop_times_fail(tmp_path, first, second):
+    write_ring(tmp_path, (0.72, 1.05, 2.9))
+    log = (tmp_path / "run.log").read_text()
+    log = log.replace(f"stop_s_q{first} =", "swap =").replace(f"stop_s_q{second} =", f"stop_s_q{first} =")
+    (tmp_path / "run.log").write_text(log.replace("swap =", f"stop_s_q{second} ="))
+    with pytest.raises(MeasurementError):
+        post.ringdown(tmp_path)
+
+
+def test_ringdown_without_stop_time_fails(tmp_path):
+    write_ring(tmp_path, (0.72, 1.05, 2.9))
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text("\n".join(line for line in log.splitlines() if "stop_s_q1" not in line))
+    with pytest.raises(MeasurementError):
+        post.ringdown(tmp_path)
+
+
 def test_func_gains(tmp_path):
     pilot, ready_at = 100e3, 40e-6
     time = np.linspace(0, 120e-6, 24001)

@@ -129,6 +129,94 @@ def test_ringdown_without_tone_fails():
         signals.ringdown_percent(time, np.full_like(time, 2e-6), 100e3, 100e-6, 20e-6)
 
 
+# DECAY Q
+def free_response(quality, frequency=100e3, stop=60e-6, tail=None, step=20e-9, sign=1.0, growing=False):
+    """Steady tone until stop, then the free response of a band-pass of that Q, continuous at the stop."""
+    w0 = 2 * np.pi * frequency
+    decay = w0 / (2 * quality)
+    turn = w0 * np.sqrt(1 - 1 / (4 * quality ** 2))
+    tail = 8 / decay if tail is None else tail
+    time = np.arange(0, stop + tail, step)
+    after = time - stop
+    envelope = np.exp((1 if growing else -1) * decay * after)
+    free = (w0 / turn) * envelope * np.sin(turn * after)
+    return time, 2e-6 + sign * 0.4e-6 * np.where(time < stop, np.sin(w0 * time), free)
+
+
+def biquad_ringdown(quality, f0=100e3):
+    """Band-pass biquad driven at f0 for twelve envelope time constants, then left free for ten."""
+    w0 = 2 * np.pi * f0
+    tau = 2 * quality / w0
+    stop = np.ceil(12 * tau * f0) / f0
+    time = np.arange(0, stop + 10 * tau, 20e-9)
+    drive = np.where(time < stop, np.sin(w0 * time), 0.0)
+    _, output, _ = signal.lsim(signal.lti([w0 / quality, 0], [1, w0 / quality, w0 ** 2]), drive, time)
+    return time, 2e-6 + 0.4e-6 * output, stop
+
+
+@pytest.mark.parametrize("quality", [0.707, 1.0, 3.0])
+def test_decay_q_of_known_free_response(quality):
+    time, wave = free_response(quality)
+    assert signals.decay_q(time, wave, 100e3, 60e-6) == pytest.approx(quality, rel=0.01)
+
+
+@pytest.mark.parametrize("quality", [0.707, 1.0, 3.0])
+def test_decay_q_of_clean_biquad(quality):
+    time, wave, stop = biquad_ringdown(quality)
+    assert signals.decay_q(time, wave, 100e3, stop) == pytest.approx(quality, rel=0.01)
+
+
+@pytest.mark.parametrize("quality", [2.0, 6.0])
+def test_decay_q_does_not_read_2_or_6_as_3(quality):
+    time, wave = free_response(quality)
+    found = signals.decay_q(time, wave, 100e3, 60e-6)
+    assert found == pytest.approx(quality, rel=0.01)
+    assert not 2.4 <= found <= 3.6
+
+
+def test_decay_q_ignores_output_sign():
+    time, wave = free_response(1.0, sign=-1.0)
+    assert signals.decay_q(time, wave, 100e3, 60e-6) == pytest.approx(1.0, rel=0.01)
+
+
+def test_growing_response_fails():
+    time, wave = free_response(3.0, tail=40e-6, growing=True)
+    with pytest.raises(MeasurementError):
+        signals.decay_q(time, wave, 100e3, 60e-6)
+
+
+@pytest.mark.parametrize("quality, given", [(3.0, 20e-6), (0.707, 63e-6), (0.707, 100e-6)])
+def test_wrong_stop_time_fails(quality, given):
+    time, wave = free_response(quality)
+    with pytest.raises(MeasurementError):
+        signals.decay_q(time, wave, 100e3, given)
+
+
+def test_run_cut_short_after_the_stop_fails():
+    time, wave = free_response(3.0, tail=12e-6)
+    with pytest.raises(MeasurementError):
+        signals.decay_q(time, wave, 100e3, 60e-6)
+
+
+def test_sparse_samples_fail():
+    time, wave = free_response(0.707, step=1e-6)
+    with pytest.raises(MeasurementError):
+        signals.decay_q(time, wave, 100e3, 60e-6)
+
+
+def test_second_mode_leaves_poor_fit():
+    time, wave = free_response(3.0)
+    _, other = free_response(3.0, frequency=230e3, stop=60e-6, tail=time[-1] - 60e-6 + 1e-9)
+    with pytest.raises(MeasurementError):
+        signals.decay_q(time, wave + 0.5 * (other[:len(time)] - 2e-6), 100e3, 60e-6)
+
+
+def test_decay_q_without_tone_fails():
+    time = np.linspace(0, 200e-6, 10001)
+    with pytest.raises(MeasurementError):
+        signals.decay_q(time, np.full_like(time, 2e-6), 100e3, 100e-6)
+
+
 # WORST ERROR
 @pytest.mark.parametrize("measured", [[0.19, 0.25], [0.25, 0.19]])
 def test_worst_error_in_either_order(measured):
