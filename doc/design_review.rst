@@ -284,3 +284,127 @@ Review of the third version of the plan
      - minor
      - The 0.8 uA run at slow and fast decides the trim range (see F9).
      - trim bench (row iref_trim_range)
+
+Review of the built macro
+-------------------------
+
+The macro at its first complete state was read netlist by netlist by one independent reader, who ran short
+checks at tt on the schematic. Cases B2 to B5 belong to the low-current end of the operating envelope and
+are not fixed yet; the plan's fix is given for each, and no row of the project covers them so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - VDDD falls to 0 V while the macro is awake: the level shifters keep their state, so about 13 uA and
+       both outputs stay live with READY low, and PD, a VDDD input, cannot turn the macro off. A VDDA drop
+       with VDDD up leaves READY high while the filter restarts without a reset.
+     - serious
+     - A supply monitor (ammof_supmon) on VDDA. A latch set by a 15 nA copy of the bias, which exists only
+       while the bias is on, and cleared by VDDD, forces every shifted control into its power-down state
+       once VDDD is gone. A flag on VDDD, whose input is VDDA, marks VDDA absent. Both drive SUPPLY_OK, a
+       reset of the sequencer beside PD.
+     - vddd_loss bench (rows vddd_loss_idd, vddd_loss_out, vddd_loss_off); vdda_drop bench (rows
+       vdda_drop_ready_fall, vdda_drop_out_absent, vdda_drop_out_off, vdda_drop_rewake,
+       vdda_drop_settled, vdda_drop_new_code); fault supply_force_missing
+   * - B2
+     - At 1 uA, Q = 3, 100 kHz, a 1-sigma node offset steps the integrators at release, and the pilot
+       envelope settles after READY.
+     - serious
+     - Not fixed yet. Plan: check the settle table at 1 uA with the 3-sigma offset at X in both signs, at
+       Q = 1 and Q = 3.
+     - none yet
+   * - B3
+     - The LP offset sigma (468 nA) is close to the 1 uA pedestal, so a few parts in a hundred clip at
+       low photocurrent.
+     - serious
+     - Not fixed yet. The offset is now sampled at every Q code (rows lp_offset, lp_offset_q1,
+       lp_offset_q3, stretch goals, missed and listed as pending). Plan: a pedestal of at least 4 sigma.
+     - lpgain bench (30 samples per Q code)
+   * - B4
+     - No bench measures noise; at 1 uA a 20 % pilot has about 5 dB SNR in the band-pass bandwidth at
+       Q = 3, and VCM gives most of the noise.
+     - serious
+     - Not fixed yet. Plan: a noise bench and row per Q code at 1 uA, and a quieter VCM.
+     - none yet
+   * - B5
+     - At 1 uA on a 10 pF photodiode the 200 kHz, Q = 3 pilot gain is 0.76 to 0.83 of its 10 uA value.
+     - moderate
+     - Not fixed yet. Plan: a lower front input impedance with its own loop row. The datasheet gives the
+       pilot gain at 1 uA on every code.
+     - make pilot-sweep (datasheet section Pilot gain at 1 uA)
+   * - B6
+     - XMVPC in ammof_bias had L = 12 um, outside the model's range of 0.4 to 10 um.
+     - minor
+     - Two devices of L = 6 um in series.
+     - bias bench (rows vcm_loop, vcm_loop_share)
+   * - B7
+     - The ring-down row could fail only for Q above about 6.3, so nothing showed that the filter is
+       damped as designed.
+     - minor
+     - The ring-down bench runs every Q code of the 100 kHz code and fits a damped sinusoid to the free
+       response after a burst at f0; its Q is held within 20 % of the code. The residual row stays.
+     - ringdown bench (rows ringdown_q_0707, ringdown_q_1, ringdown_q_3, ringdown)
+   * - B8
+     - LP gain spread and offset sigma ran on the Q = 0.707 code only, while the Q = 3 code relies on
+       single-unit 1:3 copies, one of them at a row end with no dummy in the drawn core.
+     - minor
+     - The lpgain bench samples every Q code. In the core the sum-A diodes and their copies form one run
+       between two dummies, and the IA sink rows start with a dummy.
+     - lpgain bench (rows lp_gain_spread, lp_gain_spread_q1, lp_gain_spread_q3 and the offset rows);
+       core layout (DRC and LVS of the core's configuration)
+
+Review of the plan past the specification
+-----------------------------------------
+
+One independent reader worked the plan's section on work past the specification by hand against the built
+netlists. V1 to V3 concern the second filter section, which is not built yet; their fixes stand in the plan
+for when it is. V5 concerns OTA1's layout, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - With the second section on, the macro would draw 22 to 25 uA, not 21.
+     - serious
+     - Not built yet. Plan: about 10 uA a section, and a supply row within 30 uA for it.
+     - none yet
+   * - V2
+     - A 30-sample row of the fourth-order gain within 10 % cannot pass, because of OTA1's copy ratios.
+     - serious
+     - Not built yet. Plan: 10 % on the nominal part at every corner, and a spread row from a written
+       budget.
+     - none yet
+   * - V3
+     - Fed from a -Gm1 copy, the second section would invert the pilot.
+     - serious
+     - Not built yet. Plan: feed it from a +Gm1 copy, with a signed gain row.
+     - none yet
+   * - V4
+     - After a VDDD dip with PD low, every flop of the sequencer comes up in any state, RUN included.
+     - serious
+     - SUPPLY_OK clears a three-stage synchroniser at once, whose last stage holds every other register
+       in reset until three clocks after the supply is back; the wake-up then reruns from OFF with fresh
+       codes. The flow checks recovery and removal of both asynchronous resets.
+     - seq_tb bench (supply cases, every flop starting unknown); vddd_dip bench (rows vddd_dip_ready_fall,
+       vddd_dip_out_absent, vddd_dip_out_off, vddd_dip_rewake, vddd_dip_settled, vddd_dip_new_code);
+       rows flow_recovery, flow_removal
+   * - V5
+     - The damping loop's 200 kHz magnitude is close to its budget at fast, and drawing OTA1 would add
+       about 20 fF on its X path.
+     - serious
+     - Not fixed yet: OTA1 is not drawn. Plan: a capacitance budget or more margin before it is, and loop
+       rows on an extraction that includes the joining nets.
+     - loop bench (rows loop_mag, loop_mag_100k, loop_mag_200k) on the schematic

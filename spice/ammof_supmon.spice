@@ -25,16 +25,17 @@ XMOP OFF DOFFB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=
 XMON OFF DOFFB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 * VDDA-ABSENT FLAG
-* An inverter on VDDD whose input is VDDA itself. The PMOS sets VALOST once VDDA falls below about 0.5 V.
-* The NMOS stands on a diode, so VDDA must pass about two thresholds before it clears the flag again.
-XMAP VALOST VDDA VDDD VDDD sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMAN VALOST VDDA nas VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMAD nas nas VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; raises the clearing level
-* Weak keeper, so the flag holds between the two levels.
+* An inverter on VDDD whose input is VDDA itself, so it draws nothing from VDDA. The wide PMOS sets VALOST
+* once VDDA falls to about 0.5 to 0.85 V. The NMOS is weak and the keeper's pull-up must be overcome, so
+* VDDA must reach about 1.8 to 2.1 V before the flag clears (levels from a VDDA triangle at tt, ss 0 C and
+* 70 C, ff 0 C and 70 C, at the corners' logic supplies).
+XMAP VALOST VDDA VDDD VDDD sg13_hv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; wins at VDDA = 0 with VDDD 1.08 V, ss, 0 C
+XMAN VALOST VDDA VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; needs about 1 V of overdrive to beat the keeper
+* Keeper pull-up only: it holds the flag until VDDA is well up. Once the flag is clear, the NMOS holds it low
+* until VDDA falls to the setting level; a keeper pull-down would only fight the PMOS at VDDA = 0 at slow.
 XMFP VAOK VALOST VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.26u pd=1.26u
 XMFN VAOK VALOST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.26u pd=1.26u
-XMKP VALOST VAOK VDDD VDDD sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.96u pd=0.96u  ; long, so the flag's drivers win
-XMKN VALOST VAOK VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+XMKP VALOST VAOK VDDD VDDD sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.96u pd=0.96u  ; about 1 uA, sets the clearing level
 CVL VALOST VSS 2f
 
 * SUPPLY_OK
