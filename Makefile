@@ -101,7 +101,7 @@ sim: venv all
 # so that a miss still leaves its record.
 CROSSINGS        := signoff/crossings/ammof_crossings.toml
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_hot,slow_fast_passives,fast_slow_passives
-CROSSING_BENCHES := front bias ls ota mocca_k loop capbank outmirror ac
+CROSSING_BENCHES := front bias ls supmon ota mocca_k loop capbank outmirror ac
 CROSSING_RUN     := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
 
 crossings: venv

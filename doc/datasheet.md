@@ -121,6 +121,63 @@ Each cell gives SETTLE and the READY time after PD falls. The simulated READY ti
 
 Without a clock READY never rises.
 
+## Supply sequencing
+
+The host holds PD high while the supplies ramp. A supply monitor on VDDA (ammof_supmon) covers the loss of
+either supply while PD is low: its VDDD-absent latch forces the analog part into its power-down state, and
+both its detectors drive SUPPLY_OK, a reset of the sequencer beside PD. While SUPPLY_OK is low the sequencer
+is held in reset; once it rises, a three-stage synchroniser holds every other register in reset for three
+more clocks, and the wake-up then reruns from its start with freshly sampled F0 and Q codes (doc/sequencer.md).
+
+| Event | What the macro does |
+|---|---|
+| VDDA ramps with VDDD absent | the latch sets as VDDA rises; the analog part stays off and SUPPLY_OK is low until VDDD arrives |
+| VDDD absent while awake | the latch sets within a few microseconds: bias, outputs and offsets off, integrators held in reset, codes at their power-down state; READY falls with VDDD |
+| VDDD returns, PD low | the latch clears, SUPPLY_OK rises, and the wake-up reruns; READY stays low until it ends |
+| VDDA falls below 0.54 to 0.85 V with VDDD up | SUPPLY_OK falls and READY falls at once |
+| VDDA back above 1.80 to 2.12 V | SUPPLY_OK rises, and the wake-up reruns |
+
+The levels of the VDDA-absent flag come from a VDDA triangle over 100 us each way with VDDD up, in the
+supmon bench (schematic of ammof_supmon, `signoff sim signoff/ammof.toml supmon --corner tt,slow,fast` at
+commit 79f6305): it clears at 1.98, 1.80 and 2.12 V and sets at 0.69, 0.54 and 0.85 V at tt, slow and fast.
+VDDA must therefore rise above about 2.1 V before SUPPLY_OK rises; a VDDA that rises slowly through the
+range in which the filter does not work yet still needs PD held high, as at power-up. With VDDA up, the
+flag draws under 1 nA from VDDD.
+
+The figures below come from the vddd_loss, vddd_dip and vdda_drop benches (whole macro with the sequencer,
+schematic with the extracted core, 10 uA with a 20 % pilot, awake at the Q = 1 code of the 100 kHz code;
+`signoff sim signoff/ammof.toml vdda_drop vddd_dip vddd_loss --corner tt,slow,fast` at commit 79f6305). In
+vddd_loss VDDD falls from its nominal to 0 V in 1 us at 40 us; in vddd_dip it falls in the same way, stays
+absent for 20 us and comes back with PD low; in vdda_drop VDDA does so with VDDD up. In both of these the Q
+code is changed to Q = 0.707 during the dip, and the rerun wake-up takes it.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| VDDD lost: time until VDDA current is under 1 uA and each output under 10 nA | 4.30 us | 4.01 us | 4.64 us |
+| VDDD lost: time until VDDA current is under 100 nA | 12.4 us | 11.7 us | 13.8 us |
+| VDDD lost: VDDA current 20 us after the loss | 36.1 nA | 32.7 nA | 47.3 nA |
+| VDDD lost: largest output current from 20 us after the loss | 0.14 nA | 0.13 nA | 0.17 nA |
+| VDDD dip: READY falls after the loss | 0.50 us | 0.50 us | 0.50 us |
+| VDDD dip: new READY after VDDD is back | 28.5 us | 28.5 us | 27.5 us |
+| VDDD dip: largest output current before the new READY (from 10 us after the loss) | 1.01 nA | 0.93 nA | 1.14 nA |
+| VDDA drop: READY falls after the loss | 0.83 us | 0.88 us | 0.78 us |
+| VDDA drop: new READY after VDDA is back | 28.5 us | 28.5 us | 28.5 us |
+| VDDA drop: largest output current before the new READY (from 10 us after the loss) | 1.25 nA | 1.25 nA | 1.19 nA |
+
+After each return the new READY leaves the band-pass envelope settled with 1.5 us to spare, and the Q code
+set during the dip is the one in force. The VDDA current 20 us after VDDD is lost is the slow tail of the
+bias turning off, as after PD rises, and is within the power-down limit of 100 nA.
+
+Between the loss of a supply and the outputs turning off, about 3 to 4.6 us, the outputs are not valid.
+With VDDD lost, the latch sets about 3 us after the loss (42.8 to 43.2 us in the vddd_dip runs), and the
+outputs then turn off within a few tens of nanoseconds, the low-pass output spiking to 3.0 to 3.3 uA as they
+do. READY is already low then.
+While VDDD is below its range READY has no meaning; in the vddd_dip bench it rose to 0.66 to 0.70 V for a
+moment while VDDD came back through about 0.55 V.
+
+The VDDD-absent latch is set by a copy of the bias of about 15 nA, so it draws nothing in power-down and
+15 nA from VDDA while awake (included in the active currents above).
+
 ## Supply current
 
 Active VDDA current with READY high, 10 uA with a 10 % pilot, mean over 6 us, from the supply_codes bench of
@@ -268,6 +325,9 @@ more than ten times the nominal offset of any code.
 
 ## Checks not met, skipped or waived
 
+- The VDDD-absent latch draws about 15 nA from VDDA while the macro is awake, where the plan asks for no
+  static current; a pull-up from leakage alone would set it too slowly (Ammof design failures, "Level
+  shifters held their state after VDDD was lost"). It stands in the pending list.
 - The LP offset sigma over 30 samples (468 nA) misses its goal of 150 nA. The row is printed and gates
   nothing.
 - The pilot gain at 1 uA, the per-code current at slow and fast, the per-code LP gain and setpoint and the
@@ -278,7 +338,7 @@ more than ten times the nominal offset of any code.
   failures, the section on the sequencer transient). This stands in the pending list as a limit of the tool.
 - The flow times the kit's slow and fast Liberty views, whose temperatures (125 C and -40 C) lie outside the
   specification's range, because the kit has no views at 0 C and 70 C. PD, F0 and Q are asynchronous and
-  untimed, and PD's release of the registers is not checked for recovery or removal.
+  untimed; the flow checks recovery and removal of the two asynchronous resets, PD and the supply reset.
 - The model leaves out the front mirror's pole, the MO-CCCA's range and nonlinearity, the output compliance,
   power-down and the sequencer, noise and mismatch (doc/model.md).
 - The active current row is held at tt only, as the specification states it. The codes run adds slow and

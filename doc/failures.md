@@ -424,3 +424,45 @@ a wrong Q code. A VDDA drop with VDDD up left READY high while the filter restar
 Fix: a second reset, supply_ok from the supply monitors, clears a three-stage synchroniser at once, and its
 last stage holds every other register in reset until three clocks after supply_ok rises. The wake-up then
 reruns from OFF with freshly sampled codes (doc/sequencer.md, section Supply reset).
+
+## Level shifters held their state after VDDD was lost
+
+With VDDD gone, both pull-downs of each level shifter turn off and its latch keeps its state, so a macro
+that was awake stayed awake (about 13 uA and both outputs live, READY low) and PD, a VDDD input, could not
+turn it off. Fix: the supply monitor's VDDD-absent latch drives OFF and ON into every shifter, which pull
+each output to its power-down state.
+
+The first cut forced every shifted control low. That is not the power-down state: in power-down the
+sequencer holds the integrator reset and both capacitor selects high, so forcing them low left the
+integrators released with the bias off. The forced state is now the power-down state (EN, OEN, IAHI and
+NTHIRD low through OFF; RST, B1 and B2 high through ON), which the fault supply_force_missing guards.
+
+The latch needs a pull-up on VDDA that acts within 10 us of VDDD falling. A pull-up from leakage alone
+(an off PMOS against the off clearing NMOS) gives picoamperes, which would take milliseconds to set the
+latch's node (about 30 fF with its coupling capacitor) at ss, 0 C. The pull-up is a copy of the bias (two 0.3/10 um PMOS in series, about 15 nA),
+which exists only while the bias is on: the latch draws nothing in power-down and 15 nA while awake. So
+the detector is not free of static current while the macro is awake; that is listed as pending.
+
+## VDDA-absent flag never cleared
+
+The first VDDA-absent flag was an inverter on VDDD with VDDA as its input, its NMOS standing on a diode
+to raise the clearing level, and a weak keeper. Once set, the flag could not fall below the diode's drop,
+about 0.79 V at tt with the keeper's current through it, which is above the keeper inverter's threshold on
+a 1.2 V supply. So after a VDDA drop with VDDD up, SUPPLY_OK stayed low and READY never rose again
+(vdda_drop bench at tt, `signoff sim`). At ss, 0 C with VDDD at 1.08 V the flag also failed to set when VDDA
+fell to 0, because the keeper's pull-down beat the PMOS. No bench had swept the flag on its own.
+
+Fix: the NMOS drives the flag directly, weak (0.3/10 um), against a pull-up-only keeper, so VDDA needs about
+1 V of overdrive to clear it; the PMOS is 2 um wide, and the keeper has no pull-down. A VDDA triangle in the
+supmon bench gives a clearing level of 1.80 to 2.12 V and a setting level of 0.54 to 0.85 V at tt, slow and
+fast (`signoff sim signoff/ammof.toml supmon --corner tt,slow,fast`), with rows on both.
+
+## READY during a VDDD dip
+
+In the vddd_dip bench at tt, READY rose to 0.69 V for a moment at about 61.5 us, while VDDD was coming
+back at about 0.55 V. The benches run the sequencer's Liberty functions in Icarus, whose inputs are held
+while VDDD is absent, so its registers stand for flip-flops that come back in any state; READY's output
+buffer is on transistors and passes that state at a supply too low for logic. The supply reset clears it
+within the first clocks, and no output current flows. The bench prints READY's largest value while VDDD
+is absent (ready_absent_max_v) and holds no row on it: READY has no meaning while the logic supply is below
+its range.
