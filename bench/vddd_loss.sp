@@ -29,7 +29,7 @@ meas tran lp_min min i(vilp) from=60u to=65u
 meas tran bp_max max i(vibp) from=60u to=65u
 meas tran bp_min min i(vibp) from=60u to=65u
 * The supply reaches the power-down limit in the same slow tail as after PD, so the turn-off time is read
-* where it falls below a tenth of the awake current and both outputs below 10 nA.
+* where it falls below 1 uA, under a tenth of the awake current, and both outputs below 10 nA.
 let lp_abs = abs(i(vilp))
 let bp_abs = abs(i(vibp))
 meas tran t_idd when idd=1u fall=last

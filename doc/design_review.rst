@@ -312,7 +312,8 @@ are not fixed yet; the plan's fix is given for each, and no row of the project c
        reset of the sequencer beside PD.
      - vddd_loss bench (rows vddd_loss_idd, vddd_loss_out, vddd_loss_off); vdda_drop bench (rows
        vdda_drop_ready_fall, vdda_drop_out_absent, vdda_drop_out_off, vdda_drop_rewake,
-       vdda_drop_settled, vdda_drop_new_code); fault supply_force_missing
+       vdda_drop_settled, vdda_drop_new_code); supmon bench (rows supmon_clear, supmon_set,
+       supmon_latch, supmon_latch_clear); fault supply_force_missing
    * - B2
      - At 1 uA, Q = 3, 100 kHz, a 1-sigma node offset steps the integrators at release, and the pilot
        envelope settles after READY.

@@ -14,15 +14,17 @@ transistors. The runs are:
 
 | Run | Command | Commit | Corners |
 |---|---|---|---|
-| CI run | `.ci/run` (`make test`, `signoff run` on every configuration) on a clean clone | d6afaed | tt, slow, fast |
+| CI run | `.ci/run` (`make test`, `signoff run` on every configuration) on a clean clone | 390dae1 | tt, slow, fast |
 | codes run | `make codes` | 13f7773 | tt, slow, fast |
 | pilot run | `make pilot-sweep` | 13f7773 | tt, slow, fast |
 | curves run | `make curves` | 13f7773 | tt |
 
-Two changes lie between 13f7773 and d6afaed in the circuits and their simulation. The simulator gives every
-node 100 TOhm to ground, so the powered-down benches find their operating point directly, and one of the six
-IB units of the MO-CCCA's input follower is 1.5 % narrower, which moves the low-pass offset by K times 15 nA.
-The codes, pilot and curves runs have not been made again. Their low-pass offsets are superseded by the CI
+Five changes lie between 13f7773 and 390dae1 in the circuits and their simulation. The simulator gives every
+node 100 TOhm to ground, so the powered-down benches find their operating point directly; one of the six IB
+units of the MO-CCCA's input follower is 1.5 % narrower, which moves the low-pass offset by K times 15 nA;
+the bias's long VBPC device is two in series; the supply monitor and the level shifters' forcing devices were
+added (15 nA more while awake); and the drawn core has dummies at the row ends of its 1:3 copies. The codes,
+pilot and curves runs have not been made again. Their low-pass offsets and currents are superseded by the CI
 run's, and their other figures are not expected to move, but that has not been checked by a run. The corners
 are those of the specification: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 0 C, wcs passives) and fast
 (ff, 3.6 V, 1.32 V, 70 C, bcs passives).
@@ -155,8 +157,8 @@ code is changed to Q = 0.707 during the dip, and the rerun wake-up takes it.
 |---|---|---|---|
 | VDDD lost: time until VDDA current is under 1 uA and each output under 10 nA | 4.30 us | 4.01 us | 4.64 us |
 | VDDD lost: time until VDDA current is under 100 nA | 12.4 us | 11.7 us | 13.8 us |
-| VDDD lost: VDDA current 20 us after the loss | 36.1 nA | 32.7 nA | 47.3 nA |
-| VDDD lost: largest output current from 20 us after the loss | 0.14 nA | 0.13 nA | 0.17 nA |
+| VDDD lost: mean VDDA current 20 to 25 us after the loss | 36.1 nA | 32.7 nA | 47.3 nA |
+| VDDD lost: largest output current 20 to 25 us after the loss | 0.14 nA | 0.13 nA | 0.17 nA |
 | VDDD dip: READY falls after the loss | 0.50 us | 0.50 us | 0.50 us |
 | VDDD dip: new READY after VDDD is back | 28.5 us | 28.5 us | 27.5 us |
 | VDDD dip: largest output current before the new READY (from 10 us after the loss) | 1.01 nA | 0.93 nA | 1.14 nA |
@@ -193,7 +195,7 @@ on the Q code alone. The specification's active-current row is held at tt only.
 Each range is over the three f0 codes. The Q = 1 code draws most. It is the only code with IA high and the
 full output mirror ratio. Every code meets the specification's 30 uA and the stretch goal of 15 uA.
 
-In power-down VDDA draws 0.07 nA (tt), 0.03 nA (slow) and 5.5 nA (fast) with 20 uA and a pilot on IPD (pdown
+In power-down VDDA draws 0.07 nA (tt), 0.03 nA (slow) and 5.8 nA (fast) with 20 uA and a pilot on IPD (pdown
 bench of the CI run). On wake the VCM buffer draws 75 to 165 uA for about 1 to 2 us while it charges the
 integrator nodes (bias bench, schematic, Ammof design failures, section "VCM wake tail at the slow corners").
 
@@ -205,23 +207,24 @@ From the CI run, 100 kHz code, IPD = 10 uA unless stated, schematic with the ext
 |---|---|---|---|
 | Band-pass f0 over the Q codes, 50 kHz code | 50.0 to 50.3 kHz | 47.0 to 47.3 kHz | 51.9 to 52.2 kHz |
 | Band-pass f0 over the Q codes, 100 kHz code | 99.3 to 99.6 kHz | 93.5 to 93.7 kHz | 102.9 to 103.2 kHz |
-| Band-pass f0 over the Q codes, 200 kHz code | 195.5 to 196.6 kHz | 184.2 to 185.3 kHz | 202.1 to 203.5 kHz |
-| Q at codes 00, 01, 10 | 0.710, 1.002, 3.015 | 0.706, 0.995, 2.937 | 0.715, 1.009, 3.084 |
-| Q over 30 mismatch samples at codes 00, 01, 10 | 0.587 to 0.743, 0.840 to 1.048, 2.543 to 3.158 | | |
+| Band-pass f0 over the Q codes, 200 kHz code | 195.4 to 196.6 kHz | 184.2 to 185.3 kHz | 202.0 to 203.6 kHz |
+| Q at codes 00, 01, 10 | 0.710, 1.002, 3.015 | 0.705, 0.995, 2.937 | 0.715, 1.009, 3.084 |
+| Q from the ring-down's decay after a burst at f0, codes 00, 01, 10 | 0.705, 0.998, 3.027 | 0.701, 0.993, 2.952 | 0.709, 1.005, 3.118 |
+| Q over 30 mismatch samples at codes 00, 01, 10 | 0.648 to 0.783, 0.912 to 1.099, 2.766 to 3.268 | | |
 | Band-pass THD, Q = 3, 20 % pilot at f0 | 0.43 % | 0.38 % | 0.49 % |
 | Ring-down 60 us after the pilot stops, Q = 3 | 0.35 % | 0.48 % | 0.38 % |
-| Band-pass and low-pass gain error after READY, Q = 0.707 | 1.6 % | 1.7 % | 3.2 % |
+| Band-pass and low-pass gain error after READY, Q = 0.707 | 1.6 % | 1.6 % | 3.2 % |
 | Same at 20 uA with IREF trimmed to 0.8 uA | | 6.6 % | 2.9 % |
 | Output current while powered down | below 0.001 nA | below 0.001 nA | 0.003 nA |
-| Output current from PD release until READY, largest over the wake benches | 1.32 nA | 1.42 nA | 1.33 nA |
+| Output current from PD release until READY, largest over the wake benches | 1.25 nA | 1.42 nA | 1.33 nA |
 | Band-pass envelope within 5 % after PD falls, Q = 1 | 39 us | 39 us | 39 us |
 | Envelope margin after READY plus a pilot period and 2 us, every wake bench | 1.50 us | 1.50 us | 1.50 us |
-| Outputs within 5 % after READY, 10 uA (LP, BP) | 0.08, 0.14 us | 0.07, 0.11 us | 0.08, 0.18 us |
-| Outputs within 5 % after READY, 1 uA, 200 kHz, Q = 0.707 (LP, BP) | 0.50, 0.16 us | 0.11, 0.11 us | 0.60, 0.20 us |
-| Largest output glitch at the READY edge | 0.6 nA | 3.7 nA | 0.6 nA |
+| Outputs within 5 % after READY, 10 uA (LP, BP) | 0.07, 0.16 us | 0.07, 0.09 us | 0.08, 0.18 us |
+| Outputs within 5 % after READY, 1 uA, 200 kHz, Q = 0.707 (LP, BP) | 0.46, 0.16 us | 0.12, 0.12 us | 0.60, 0.20 us |
+| Largest output glitch at the READY edge | 0.6 nA | 2.9 nA | 0.6 nA |
 | IPD pin in power-down at 20 uA | 0.78 V | 0.85 V | 0.70 V |
 | IREF pin in power-down | 0.72 V | 0.79 V | 0.64 V |
-| Low-pass gain spread, sigma/mean, 30 samples | 0.0279 | | |
+| Low-pass gain spread, sigma/mean, 30 samples, Q codes 00, 01, 10 | 0.0231, 0.0228, 0.0256 | | |
 
 The band-pass gain at f0 is about 0.2 (-14 dB) on every code. Above 2 f0 the band-pass lies at or below an
 ideal biquad of its own f0 and Q on every code and corner (stop-band row), so the damping loop adds no second
@@ -231,7 +234,7 @@ resonance.
 
 The Verilog-A model (doc/model.md) takes its parameters from the block benches at each corner and runs over
 the 16 codes. Its largest band-pass f0 error against the transistor ac bench at the same corner is
-0.44 % at tt, 0.42 % at slow and 0.61 % at fast (model bench of the CI run, limit 5 %). Its Q lies
+0.43 % at tt, 0.42 % at slow and 0.60 % at fast (model bench of the CI run, limit 5 %). Its Q lies
 up to 5.5 % above the transistors' on the 200 kHz code at Q = 0.707. Records of THD against pilot amplitude,
 selectivity from 100 Hz to 100 MHz and the low-pass step from 1 to 20 uA come from the model (record Model
 records). The THD record overstates the transistors' THD (0.64 % against 0.43 % at a 20 % pilot).
@@ -248,7 +251,9 @@ OpenROAD flow, timed at the kit's slow and fast Liberty corners with a 5 % derat
 | Testbench failures | 0 |
 | Unknown outputs after reset | 0 |
 | Worst setup slack | 797.7 ns |
-| Worst hold slack | 0.115 ns |
+| Worst hold slack | 0.114 ns |
+| Worst recovery slack of the two resets | 997.7 ns |
+| Worst removal slack of the two resets | 0.267 ns |
 | Detailed-routing violations | 0 |
 
 ## Curves
@@ -300,8 +305,9 @@ on the 200 kHz code sees up to 12 % less pilot than at 10 uA.
 - IREF moves every Gm together and so trims f0, but it also scales IB and IA of the MO-CCCA. Keep IREF
   between 0.8 and 1.2 uA. At 0.8 uA a 20 uA input with a 20 % pilot still meets the main-function limit at
   slow and fast (trim bench of the CI run).
-- Q varies by about 4 % (one sigma) over mismatch. The worst of 30 samples lies 17 % low at the Q = 0.707
-  code (acq bench of the CI run).
+- Q varies over mismatch. In the CI run the 30 samples lie between 8.8 % below and 10.7 % above their code
+  (acq bench); in the CI run at d6afaed, whose samples were drawn over a smaller netlist, the worst lay 17 %
+  low at the Q = 0.707 code.
 - Without mismatch the low-pass offset lies within 17 nA of its 1 uA on every code and corner, but its spread
   over mismatch is large (see Low-pass offset below). The average-power loop must not rely on the 1 uA offset of
   an untrimmed part.
@@ -319,8 +325,8 @@ offset at the pin less its 1 uA lies between -16.5 and +12.2 nA over the three Q
 project's 20 nA on each code (lpgain bench of the CI run, table above). The MO-CCCA core's own output with no
 input grows by about 1.3 nA at the Q = 1 code, where IA is high and the output ratio full, and the IB units of
 its input follower are set 1.5 nA short to centre the three codes (Ammof design failures, "Low-pass offset at
-the Q = 1 code"). Over 30 mismatch samples at tt the sigma is 468 nA (lpgain bench of the CI run, Q = 0.707
-code), against a printed goal of 150 nA, which is missed. OTA1's mirrors give most of this spread, which is
+the Q = 1 code"). Over 30 mismatch samples at tt the sigma is 504, 461 and 241 nA at the Q = 0.707, 1 and 3
+codes (lpgain bench of the CI run), against a printed goal of 150 nA, which is missed. OTA1's mirrors give most of this spread, which is
 more than ten times the nominal offset of any code.
 
 ## Checks not met, skipped or waived
@@ -328,11 +334,11 @@ more than ten times the nominal offset of any code.
 - The VDDD-absent latch draws about 15 nA from VDDA while the macro is awake, where the plan asks for no
   static current; a pull-up from leakage alone would set it too slowly (Ammof design failures, "Level
   shifters held their state after VDDD was lost"). It stands in the pending list.
-- The LP offset sigma over 30 samples (468 nA) misses its goal of 150 nA. The row is printed and gates
-  nothing.
+- The LP offset sigma over 30 samples (504, 461 and 241 nA at the three Q codes) misses its goal of 150 nA.
+  The rows are printed and gate nothing.
 - The pilot gain at 1 uA, the per-code current at slow and fast, the per-code LP gain and setpoint and the
   model's THD, selectivity and step records are records of runs outside CI. No row holds them, and the codes,
-  pilot and curves runs predate the two changes named at the top.
+  pilot and curves runs predate the five changes named at the top.
 - The sequencer runs in every bench as the Liberty functions of its mapped netlist, not as the kit's
   transistor-level cells, because those stop ngspice with "timestep too small" at clock edges (Ammof design
   failures, the section on the sequencer transient). This stands in the pending list as a limit of the tool.
@@ -356,40 +362,42 @@ Every row of the specification and of the project, with its limit, its figure at
 its run. Written by `make row-table RUN="..."` from the values of the CI run.
 
 <!-- row table: written by make row-table -->
-Figures of .ci/run (make test: signoff run signoff/ammof.toml) on a clean clone at commit d6afaed, SIGNOFF PASS. A range is the least and greatest figure over the codes, or over the mismatch
+Figures of Figures of .ci/run (make test: signoff run signoff/ammof.toml) on a clean clone at commit 390dae1, SIGNOFF PASS.. A range is the least and greatest figure over the codes, or over the mismatch
 samples, that the row takes. An empty cell is a corner that the row does not take.
 
 Rows of the specification:
 
 | Row | About | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
-| bp_f0 | Band-pass f0 at every Q code, extracted core | 70 to 140 | kHz | 99.28 to 99.59 | 93.47 to 93.72 | 102.9 to 103.2 | schematic, extracted ammof_mocca_core |
-| bp_q_0707 | Band-pass Q at the Q = 0.707 code, within 20%, extracted core | 0.5656 to 0.8484 |  | 0.7101 | 0.7055 | 0.7154 | schematic, extracted ammof_mocca_core |
-| bp_q_1 | Band-pass Q at the Q = 1 code, within 20%, extracted core | 0.8 to 1.2 |  | 1.002 | 0.9953 | 1.009 | schematic, extracted ammof_mocca_core |
+| bp_f0 | Band-pass f0 at every Q code, extracted core | 70 to 140 | kHz | 99.29 to 99.58 | 93.48 to 93.71 | 102.9 to 103.2 | schematic, extracted ammof_mocca_core |
+| bp_q_0707 | Band-pass Q at the Q = 0.707 code, within 20%, extracted core | 0.5656 to 0.8484 |  | 0.7099 | 0.7054 | 0.7152 | schematic, extracted ammof_mocca_core |
+| bp_q_1 | Band-pass Q at the Q = 1 code, within 20%, extracted core | 0.8 to 1.2 |  | 1.002 | 0.9952 | 1.009 | schematic, extracted ammof_mocca_core |
 | bp_q_3 | Band-pass Q at the Q = 3 code, within 20%, extracted core | 2.4 to 3.6 |  | 3.015 | 2.937 | 3.084 | schematic, extracted ammof_mocca_core |
-| f0_across_q | Stretch: f0 moves less than 3% across the Q codes | at most 3 | % | 0.3106 | 0.2592 | 0.2979 | schematic, extracted ammof_mocca_core |
-| idd_active | Active VDDA current at every Q code, transistors with the sequencer, READY high | at most 30 | uA | 12.43 to 13.78 |  |  | schematic, extracted ammof_mocca_core |
-| idd_active_stretch | Stretch: active VDDA current of at most 15 uA | at most 15 | uA | 12.43 to 13.78 |  |  | schematic, extracted ammof_mocca_core |
-| idd_pd | Power-down VDDA current | at most 100 | nA | 0.06686 | 0.03398 | 5.487 | schematic, extracted ammof_mocca_core |
+| f0_across_q | Stretch: f0 moves less than 3% across the Q codes | at most 3 | % | 0.2959 | 0.2462 | 0.2796 | schematic, extracted ammof_mocca_core |
+| idd_active | Active VDDA current at every Q code, transistors with the sequencer, READY high | at most 30 | uA | 12.45 to 13.8 |  |  | schematic, extracted ammof_mocca_core |
+| idd_active_stretch | Stretch: active VDDA current of at most 15 uA | at most 15 | uA | 12.45 to 13.8 |  |  | schematic, extracted ammof_mocca_core |
+| idd_pd | Power-down VDDA current | at most 100 | nA | 0.06717 | 0.03296 | 5.759 | schematic, extracted ammof_mocca_core |
 | out_off_pd | Largest output current, either output, while powered down | at most 10 | nA | 5.84e-05 | 4.516e-05 | 0.003318 | schematic, extracted ammof_mocca_core |
-| out_off_wake | Largest output current, either output, from power-down release until READY | at most 10 | nA | 1.323 | 1.418 | 1.332 | schematic, extracted ammof_mocca_core |
+| out_off_wake | Largest output current, either output, from power-down release until READY | at most 10 | nA | 1.236 | 1.424 | 1.332 | schematic, extracted ammof_mocca_core |
 | wake | Q = 1: power-down release to a band-pass envelope within 5% of its settled value, with the sequencer | at most 50 | us | 39 | 39 | 39 | schematic, extracted ammof_mocca_core |
-| thd_bp | Band-pass THD at the Q = 3 code, 20% pilot at the measured f0 | at most 1 | % | 0.4272 | 0.3806 | 0.4861 | schematic, extracted ammof_mocca_core |
-| ringdown | Stability of the filter loop at the Q = 3 code: band-pass amplitude 60 us after the pilot stops, share of its amplitude when it stopped | at most 5 | % | 0.3452 | 0.4813 | 0.3788 | schematic, extracted ammof_mocca_core |
-| lp_gain_spread | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA: 3-sigma spread within 10% (sigma/mean at most 1/30) (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02785 |  |  | schematic, extracted ammof_mocca_core |
+| thd_bp | Band-pass THD at the Q = 3 code, 20% pilot at the measured f0 | at most 1 | % | 0.4271 | 0.3806 | 0.4861 | schematic, extracted ammof_mocca_core |
+| ringdown | Stability of the filter loop at the Q = 3 code: band-pass amplitude 60 us after the pilot stops, share of its amplitude when it stopped | at most 5 | % | 0.3455 | 0.4814 | 0.379 | schematic, extracted ammof_mocca_core |
+| lp_gain_spread | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA: 3-sigma spread within 10% (sigma/mean at most 1/30) (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02312 |  |  | schematic, extracted ammof_mocca_core |
 | func_tt | Larger relative error of the band-pass pilot gain and the low-pass gain after READY, Q = 0.707 code | at most 0.15 |  | 0.01583 |  |  | schematic, extracted ammof_mocca_core |
-| func | Larger relative error of the band-pass pilot gain and the low-pass gain after READY, Q = 0.707 code | at most 0.3 |  | 0.01583 | 0.01652 | 0.03196 | schematic, extracted ammof_mocca_core |
-| model_f0 | Model against transistors: largest band-pass f0 error over the grid of named f0 and Q codes | at most 5 | % | 0.4372 | 0.4186 | 0.607 | model against transistors |
+| func | Larger relative error of the band-pass pilot gain and the low-pass gain after READY, Q = 0.707 code | at most 0.3 |  | 0.01583 | 0.01649 | 0.03198 | schematic, extracted ammof_mocca_core |
+| model_f0 | Model against transistors: largest band-pass f0 error over the grid of named f0 and Q codes | at most 5 | % | 0.4331 | 0.4165 | 0.6024 | model against transistors |
 | seq_bench | Self-checking sequencer bench against its reference model: failures | at most 0 |  | 0 |  |  | logic |
 | seq_reset | Icarus reset test: outputs unknown after reset | at most 0 |  | 0 |  |  | logic |
 | flow_setup | Sequencer after the stock OpenROAD flow: worst setup slack, slow and fast corners | at least 0 | ns | 797.7 |  |  | logic |
-| flow_hold | Sequencer after the stock OpenROAD flow: worst hold slack, slow and fast corners | at least 0 | ns | 0.115 |  |  | logic |
+| flow_hold | Sequencer after the stock OpenROAD flow: worst hold slack, slow and fast corners | at least 0 | ns | 0.114 |  |  | logic |
 | flow_route | Sequencer after the stock OpenROAD flow: detailed-routing violations | at most 0 |  | 0 |  |  | logic |
 
 Rows of the project:
 
 | Row | About | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
+| flow_recovery | Sequencer after the stock OpenROAD flow: worst recovery slack of the reset pins, slow and fast corners | at least 0 | ns | 997.7 |  |  | logic |
+| flow_removal | Sequencer after the stock OpenROAD flow: worst removal slack of the reset pins, slow and fast corners | at least 0 | ns | 0.267 |  |  | logic |
 | k_err_0707 | MO-CCCA K against n IB/2IA at the Q = 0.707 code, incremental at i_x = -200 nA | -8 to 8 | % | 0.7616 | -0.5899 | 2.659 | schematic, extracted ammof_mocca_core |
 | k_err_1 | MO-CCCA K against n IB/2IA at the Q = 1 code | -8 to 8 | % | 1.481 | -0.1545 | 3.718 | schematic, extracted ammof_mocca_core |
 | k_err_3 | MO-CCCA K against n IB/2IA at the Q = 3 code | -8 to 8 | % | 1.423 | -0.2276 | 3.706 | schematic, extracted ammof_mocca_core |
@@ -398,75 +406,101 @@ Rows of the project:
 | iref_pin_pd | IREF pin voltage in power-down, inside the supply range | 0 to 3 | V | 0.7196 | 0.7881 | 0.635 | schematic, extracted ammof_mocca_core |
 | gm_ratio | Gm2/Gm1, the Q budget's ratio term | 0.96 to 1.04 |  | 0.9966 | 0.9765 | 1.027 | schematic |
 | front_gain | Front mirror incremental gain between 8 and 12 uA against 1/50 | -2 to 2 | % | -0.03737 | -0.09738 | 0.03438 | schematic |
-| ls_delay | Level shifter rising delay | at most 200 | ns | 3.545 | 4.898 | 2.919 | schematic |
-| ls_powerup | Level shifter output while VDDA ramps with VDDD absent | at most 0.3 | V | 0.0017 | 0.002038 | 0.001365 | schematic |
+| ls_delay | Level shifter rising delay | at most 200 | ns | 3.554 | 4.919 | 2.925 | schematic |
+| ls_powerup | Level shifter output while VDDA ramps with VDDD absent | at most 0.3 | V | 0.001716 | 0.002058 | 0.001387 | schematic |
+| supmon_clear | Supply monitor: VDDA level at which SUPPLY_OK rises on a VDDA ramp with VDDD up, at most VDDA's lowest 3.0 V less 0.3 V | at most 2.7 | V | 1.981 to 1.981 | 1.799 to 1.799 | 2.124 to 2.124 | schematic |
+| supmon_set | Supply monitor: VDDA level at which SUPPLY_OK falls as VDDA falls with VDDD up | at least 0.3 | V | 0.6852 to 0.6852 | 0.539 | 0.8546 to 0.8546 | schematic |
+| supmon_latch | Supply monitor: OFF as a share of VDDA after VDDA ramps up with VDDD absent | at least 0.9 |  | 1 | 1 | 1 | schematic |
+| supmon_latch_clear | Supply monitor: OFF 20 us after VDDD arrives | at most 0.1 | V | 8.035e-10 | 1.434e-11 to 1.434e-11 | 4.769e-08 to 4.769e-08 | schematic |
 | gm1 | OTA1 transconductance (stretch) | 3.9 to 5 | uS | 4.586 | 4.778 | 4.235 | schematic |
 | gm2 | OTA2 transconductance (stretch) | 3.9 to 5 | uS | 4.57 | 4.666 | 4.348 | schematic |
 | lag_ota1_n2 | OTA1 output to N2, lag at 100 kHz (stretch) | at most 60 | mrad | 19.6 | 18.75 | 21.21 | schematic |
 | lag_ota2_n1 | OTA2 output to N1, lag at 100 kHz (stretch) | at most 60 | mrad | 21.49 | 20.41 | 23.37 | schematic |
 | c2_100k | C2 at the 100 kHz code from an admittance run (stretch) | 9 to 11.5 | pF | 10.1 | 11.09 | 9.116 | schematic |
-| lp_offset | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples (node-1 offset budget 15 nA times 10) (stretch) (sigma of 30 samples) | at most 150 | nA | 467.9 |  |  | schematic, extracted ammof_mocca_core |
-| vcm_settle | VCM within 5 mV of final after EN rises, with the capacitor bank at its 50 kHz code and the node-1 trim at its Q = 0.707 code held in reset on it | at most 6 | us | 2.144 | 1.71 | 2.957 | schematic |
-| vcm_reset_step | VCM step when the integrator reset opens at the 50 kHz code, where only the MIM, the wire and the gates stay on VCM | at most 3 | mV | 1.312 | 0.973 | 1.884 | schematic |
-| vbnc_settle | VBNC within 2 mV of final after EN rises | at most 7 | us | 4.562 | 2.024 | 4.987 | schematic |
-| vbp_settle | VBP within 2 mV of final after EN rises | at most 7 | us | 3.532 | 2.254 | 3.957 | schematic |
-| vbpc_settle | VBPC within 2 mV of final after EN rises | at most 7 | us | 4.322 | 4.018 | 4.707 | schematic |
+| lp_offset | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples (node-1 offset budget 15 nA times 10) (stretch) (sigma of 30 samples) | at most 150 | nA | 504.1 |  |  | schematic, extracted ammof_mocca_core |
+| lp_offset_q1 | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples, Q = 1 code (stretch) (sigma of 30 samples) | at most 150 | nA | 461.1 |  |  | schematic, extracted ammof_mocca_core |
+| lp_offset_q3 | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples, Q = 3 code (stretch) (sigma of 30 samples) | at most 150 | nA | 240.9 |  |  | schematic, extracted ammof_mocca_core |
+| lp_gain_spread_q1 | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, Q = 1 code: sigma/mean over 30 samples at most 1/30 (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02283 |  |  | schematic, extracted ammof_mocca_core |
+| lp_gain_spread_q3 | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, Q = 3 code: sigma/mean over 30 samples at most 1/30 (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02556 |  |  | schematic, extracted ammof_mocca_core |
+| vcm_settle | VCM within 5 mV of final after EN rises, with the capacitor bank at its 50 kHz code and the node-1 trim at its Q = 0.707 code held in reset on it | at most 6 | us | 2.156 | 1.704 | 2.97 | schematic |
+| vcm_reset_step | VCM step when the integrator reset opens at the 50 kHz code, where only the MIM, the wire and the gates stay on VCM | at most 3 | mV | 1.312 | 0.972 | 1.886 | schematic |
+| vbnc_settle | VBNC within 2 mV of final after EN rises | at most 7 | us | 4.562 | 2.024 | 4.99 | schematic |
+| vbp_settle | VBP within 2 mV of final after EN rises | at most 7 | us | 3.532 | 2.254 | 3.96 | schematic |
+| vbpc_settle | VBPC within 2 mV of final after EN rises | at most 7 | us | 4.322 | 4.018 | 4.71 | schematic |
 | lp_mirror_ratio | Low-pass output mirror ratio at 0.3 uA (stretch) | 9.9 to 10.1 |  | 9.996 | 9.996 | 9.995 | schematic |
-| vcm_loop | VCM buffer loop: overshoot on a 0.3 uA load step, at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 5 | mV | 0.027 | 0.516 | 0.035 | schematic |
-| loop_phase | Damping loop with its trim, phase against K Gm1 at 50 kHz, every Q code | -35 to 35 | mrad | -1.031 to 1.965 | -1.796 to 1.796 | -0.907 to 1.686 | schematic, extracted ammof_mocca_core |
-| loop_phase_100k | Damping loop with its trim, phase against K Gm1 at 100 kHz, every Q code | -35 to 35 | mrad | -2.097 to 4.236 | -3.667 to 3.817 | -1.725 to 3.514 | schematic, extracted ammof_mocca_core |
-| loop_phase_200k | Damping loop with its trim, phase against K Gm1 at 200 kHz, every Q code | -35 to 35 | mrad | -4.797 to 9.224 | -7.989 to 8.058 | -3.581 to 8.006 | schematic, extracted ammof_mocca_core |
-| loop_mag | Damping loop with its trim, magnitude against K Gm1 at 50 kHz, every Q code | -3 to 3 | % | -0.137 to -0.1099 | -0.1221 to -0.09809 | -0.1556 to -0.1308 | schematic, extracted ammof_mocca_core |
-| loop_mag_100k | Damping loop with its trim, magnitude against K Gm1 at 100 kHz, every Q code | -3 to 3 | % | -0.5232 to -0.4366 | -0.4652 to -0.3928 | -0.6217 to -0.5262 | schematic, extracted ammof_mocca_core |
-| loop_mag_200k | Damping loop with its trim, magnitude against K Gm1 at 200 kHz, every Q code | -3 to 3 | % | -1.992 to -1.762 | -1.795 to -1.601 | -2.473 to -2.149 | schematic, extracted ammof_mocca_core |
-| loop_peaking | Damping loop alone (core output held at VCM, OTA1 driven), largest gain over its DC value up to 3 MHz, every Q code | at most 1 | dB | 0.05813 to 0.1926 | 0.05405 to 0.1846 | 0.04623 to 0.181 | schematic, extracted ammof_mocca_core |
-| bp_f0_50k | Band-pass f0 on the 50 kHz code, every Q code, 0.7 to 1.4 of nominal | 35 to 70 | kHz | 50 to 50.26 | 47.04 to 47.27 | 51.87 to 52.19 | schematic, extracted ammof_mocca_core |
-| bp_f0_200k | Band-pass f0 on the 200 kHz code, every Q code, 0.7 to 1.4 of nominal | 140 to 280 | kHz | 195.5 to 196.6 | 184.2 to 185.3 | 202.1 to 203.5 | schematic, extracted ammof_mocca_core |
-| bp_q_0707_50k | Band-pass Q on the 50 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.704 | 0.7028 | 0.7055 | schematic, extracted ammof_mocca_core |
-| bp_q_1_50k | Band-pass Q on the 50 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 0.9917 | 0.9915 | 0.9924 | schematic, extracted ammof_mocca_core |
+| vcm_loop | VCM buffer loop: overshoot on a 0.3 uA load step, at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 5 | mV | 0.027 | 0.516 | 0.034 | schematic |
+| loop_phase | Damping loop with its trim, phase against K Gm1 at 50 kHz, every Q code | -35 to 35 | mrad | -1.065 to 2.202 | -1.827 to 2.03 | -0.9172 to 1.929 | schematic, extracted ammof_mocca_core |
+| loop_phase_100k | Damping loop with its trim, phase against K Gm1 at 100 kHz, every Q code | -35 to 35 | mrad | -2.171 to 4.747 | -3.735 to 4.32 | -1.748 to 4.022 | schematic, extracted ammof_mocca_core |
+| loop_phase_200k | Damping loop with its trim, phase against K Gm1 at 200 kHz, every Q code | -35 to 35 | mrad | -5.008 to 10.32 | -8.181 to 9.114 | -3.842 to 9.166 | schematic, extracted ammof_mocca_core |
+| loop_mag | Damping loop with its trim, magnitude against K Gm1 at 50 kHz, every Q code | -3 to 3 | % | -0.1389 to -0.1096 | -0.1239 to -0.09777 | -0.1578 to -0.1304 | schematic, extracted ammof_mocca_core |
+| loop_mag_100k | Damping loop with its trim, magnitude against K Gm1 at 100 kHz, every Q code | -3 to 3 | % | -0.5276 to -0.4352 | -0.4685 to -0.3914 | -0.6297 to -0.5248 | schematic, extracted ammof_mocca_core |
+| loop_mag_200k | Damping loop with its trim, magnitude against K Gm1 at 200 kHz, every Q code | -3 to 3 | % | -1.994 to -1.758 | -1.794 to -1.597 | -2.497 to -2.148 | schematic, extracted ammof_mocca_core |
+| loop_peaking | Damping loop alone (core output held at VCM, OTA1 driven), largest gain over its DC value up to 3 MHz, every Q code | at most 1 | dB | 0.06137 to 0.193 | 0.05749 to 0.1859 | 0.04685 to 0.1797 | schematic, extracted ammof_mocca_core |
+| ringdown_q_0707 | Q = 0.707 code: Q of the band-pass free response after a burst at f0, from its fitted decay rate and ringing frequency, within 20% | 0.5656 to 0.8484 |  | 0.7049 | 0.7012 | 0.709 | schematic, extracted ammof_mocca_core |
+| ringdown_q_1 | Q = 1 code: Q of the band-pass free response after a burst at f0, from its fitted decay rate and ringing frequency, within 20% | 0.8 to 1.2 |  | 0.9984 | 0.9927 | 1.005 | schematic, extracted ammof_mocca_core |
+| ringdown_q_3 | Q = 3 code: Q of the band-pass free response after a burst at f0, from its fitted decay rate and ringing frequency, within 20% | 2.4 to 3.6 |  | 3.027 | 2.952 | 3.118 | schematic, extracted ammof_mocca_core |
+| bp_f0_50k | Band-pass f0 on the 50 kHz code, every Q code, 0.7 to 1.4 of nominal | 35 to 70 | kHz | 50 to 50.26 | 47.04 to 47.27 | 51.87 to 52.18 | schematic, extracted ammof_mocca_core |
+| bp_f0_200k | Band-pass f0 on the 200 kHz code, every Q code, 0.7 to 1.4 of nominal | 140 to 280 | kHz | 195.4 to 196.6 | 184.2 to 185.3 | 202 to 203.6 | schematic, extracted ammof_mocca_core |
+| bp_q_0707_50k | Band-pass Q on the 50 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.704 | 0.7028 | 0.7054 | schematic, extracted ammof_mocca_core |
+| bp_q_1_50k | Band-pass Q on the 50 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 0.9917 | 0.9914 | 0.9924 | schematic, extracted ammof_mocca_core |
 | bp_q_3_50k | Band-pass Q on the 50 kHz code, Q = 3 code, within 20% | 2.4 to 3.6 |  | 2.983 | 2.953 | 2.996 | schematic, extracted ammof_mocca_core |
-| bp_q_0707_200k | Band-pass Q on the 200 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.7277 | 0.7158 | 0.7422 | schematic, extracted ammof_mocca_core |
-| bp_q_1_200k | Band-pass Q on the 200 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 1.032 | 1.012 | 1.057 | schematic, extracted ammof_mocca_core |
+| bp_q_0707_200k | Band-pass Q on the 200 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.7271 | 0.7154 | 0.7415 | schematic, extracted ammof_mocca_core |
+| bp_q_1_200k | Band-pass Q on the 200 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 1.031 | 1.011 | 1.056 | schematic, extracted ammof_mocca_core |
 | bp_q_3_200k | Band-pass Q on the 200 kHz code, Q = 3 code, within 20% | 2.4 to 3.6 |  | 3.106 | 2.939 | 3.333 | schematic, extracted ammof_mocca_core |
-| stopband | Band-pass over the ideal biquad of its own measured f0 and Q, above 2 f0, largest excess, every code | at most 2 | dB | -0.3338 to -0.004498 | -0.2871 to -0.003935 | -0.4027 to -0.005419 | schematic, extracted ammof_mocca_core |
-| f0_across_q_50k | f0 spread across the Q codes on the 50 kHz code (stretch) | at most 3 | % | 0.5224 | 0.4932 | 0.6129 | schematic, extracted ammof_mocca_core |
-| f0_across_q_200k | f0 spread across the Q codes on the 200 kHz code (stretch) | at most 3 | % | 0.5588 | 0.5809 | 0.709 | schematic, extracted ammof_mocca_core |
+| stopband | Band-pass over the ideal biquad of its own measured f0 and Q, above 2 f0, largest excess, every code | at most 2 | dB | -0.333 to -0.004404 | -0.2863 to -0.00386 | -0.402 to -0.005281 | schematic, extracted ammof_mocca_core |
+| f0_across_q_50k | f0 spread across the Q codes on the 50 kHz code (stretch) | at most 3 | % | 0.5158 | 0.4873 | 0.605 | schematic, extracted ammof_mocca_core |
+| f0_across_q_200k | f0 spread across the Q codes on the 200 kHz code (stretch) | at most 3 | % | 0.6 | 0.6161 | 0.7571 | schematic, extracted ammof_mocca_core |
 | q_centre_0707_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.704 |  |  | schematic, extracted ammof_mocca_core |
 | q_centre_1_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 1 code | 0.95 to 1.05 |  | 0.9917 |  |  | schematic, extracted ammof_mocca_core |
 | q_centre_3_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 3 code | 2.85 to 3.15 |  | 2.983 |  |  | schematic, extracted ammof_mocca_core |
-| q_centre_0707_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7101 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_0707_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7099 |  |  | schematic, extracted ammof_mocca_core |
 | q_centre_1_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 1 code | 0.95 to 1.05 |  | 1.002 |  |  | schematic, extracted ammof_mocca_core |
 | q_centre_3_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 3 code | 2.85 to 3.15 |  | 3.015 |  |  | schematic, extracted ammof_mocca_core |
-| q_centre_0707_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7277 |  |  | schematic, extracted ammof_mocca_core |
-| q_centre_1_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 1 code | 0.95 to 1.05 |  | 1.032 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_0707_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7271 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_1_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 1 code | 0.95 to 1.05 |  | 1.031 |  |  | schematic, extracted ammof_mocca_core |
 | q_centre_3_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 3 code | 2.85 to 3.15 |  | 3.106 |  |  | schematic, extracted ammof_mocca_core |
-| q_mismatch_0707 | Band-pass Q at the Q = 0.707 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.5656 to 0.8484 |  | 0.5872 to 0.7428 |  |  | schematic, extracted ammof_mocca_core |
-| q_mismatch_1 | Band-pass Q at the Q = 1 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.8 to 1.2 |  | 0.8397 to 1.048 |  |  | schematic, extracted ammof_mocca_core |
-| q_mismatch_3 | Band-pass Q at the Q = 3 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 2.4 to 3.6 |  | 2.543 to 3.158 |  |  | schematic, extracted ammof_mocca_core |
-| vcm_loop_share | VCM buffer loop: overshoot past the settled level as a share of the step, 0.3 uA load steps at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 20 | % | 0.4221 | 10.93 | 0.4284 | schematic |
-| iref_trim_range | Larger relative error of the band-pass pilot gain and the low-pass gain after READY at the lowest IREF trim (0.8 uA), 20 uA with a 20% pilot, Q = 0.707 code | at most 0.3 |  |  | 0.06565 | 0.02853 | schematic, extracted ammof_mocca_core |
+| q_mismatch_0707 | Band-pass Q at the Q = 0.707 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.5656 to 0.8484 |  | 0.6478 to 0.7828 |  |  | schematic, extracted ammof_mocca_core |
+| q_mismatch_1 | Band-pass Q at the Q = 1 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.8 to 1.2 |  | 0.9123 to 1.099 |  |  | schematic, extracted ammof_mocca_core |
+| q_mismatch_3 | Band-pass Q at the Q = 3 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 2.4 to 3.6 |  | 2.766 to 3.268 |  |  | schematic, extracted ammof_mocca_core |
+| vcm_loop_share | VCM buffer loop: overshoot past the settled level as a share of the step, 0.3 uA load steps at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 20 | % | 0.4219 | 10.92 | 0.416 | schematic |
+| iref_trim_range | Larger relative error of the band-pass pilot gain and the low-pass gain after READY at the lowest IREF trim (0.8 uA), 20 uA with a 20% pilot, Q = 0.707 code | at most 0.3 |  |  | 0.06564 | 0.02851 | schematic, extracted ammof_mocca_core |
 | ready_margin_q3 | Q = 3 code: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.503 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
 | ready_margin_q3_50k | Q = 3 and 50 kHz codes: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 2.004 | 1.504 | 2.003 | schematic, extracted ammof_mocca_core |
 | ready_margin_q1 | Q = 1 code: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
 | ready_margin_1ua | 1 uA, 200 kHz and Q = 0.707 codes: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
-| lp_turn_on | Low-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.07504 | 0.06584 | 0.08263 | schematic, extracted ammof_mocca_core |
-| bp_turn_on | Band-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.1435 | 0.1138 | 0.1826 | schematic, extracted ammof_mocca_core |
-| lp_turn_on_1ua | Low-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.4964 | 0.115 | 0.6014 | schematic, extracted ammof_mocca_core |
-| bp_turn_on_1ua | Band-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.1607 | 0.115 | 0.1976 | schematic, extracted ammof_mocca_core |
+| lp_turn_on | Low-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.07437 | 0.06563 | 0.0827 | schematic, extracted ammof_mocca_core |
+| bp_turn_on | Band-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.1627 | 0.09362 | 0.1827 | schematic, extracted ammof_mocca_core |
+| lp_turn_on_1ua | Low-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.4589 | 0.115 | 0.5997 | schematic, extracted ammof_mocca_core |
+| bp_turn_on_1ua | Band-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.1589 | 0.115 | 0.1959 | schematic, extracted ammof_mocca_core |
 | lp_ready_glitch | Low-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 10 uA | at most 50 | nA | 0 | 0 | 0 | schematic, extracted ammof_mocca_core |
-| bp_ready_glitch | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 10 uA | at most 50 | nA | 0 | 3.656 | 0 | schematic, extracted ammof_mocca_core |
+| bp_ready_glitch | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 10 uA | at most 50 | nA | 0 | 2.907 | 0 | schematic, extracted ammof_mocca_core |
 | lp_ready_glitch_1ua | Low-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 1 uA | at most 50 | nA | 0 | 0 | 0 | schematic, extracted ammof_mocca_core |
-| bp_ready_glitch_1ua | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 1 uA | at most 50 | nA | 0.5837 | 0.5539 | 0.6116 | schematic, extracted ammof_mocca_core |
-| out_off_wake_q3 | Largest output current, either output, from power-down release until READY, Q = 3 code | at most 10 | nA | 1.323 | 1.418 | 1.332 | schematic, extracted ammof_mocca_core |
-| out_off_wake_q3_50k | Largest output current, either output, from power-down release until READY, Q = 3 and 50 kHz codes | at most 10 | nA | 1.322 | 1.417 | 1.331 | schematic, extracted ammof_mocca_core |
-| out_off_wake_1ua | Largest output current, either output, from power-down release until READY, 1 uA on the shortest settle | at most 10 | nA | 1.322 | 1.415 | 1.331 | schematic, extracted ammof_mocca_core |
+| bp_ready_glitch_1ua | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 1 uA | at most 50 | nA | 0.5841 | 0.554 | 0.6121 | schematic, extracted ammof_mocca_core |
+| out_off_wake_q3 | Largest output current, either output, from power-down release until READY, Q = 3 code | at most 10 | nA | 1.236 | 1.424 | 1.332 | schematic, extracted ammof_mocca_core |
+| out_off_wake_q3_50k | Largest output current, either output, from power-down release until READY, Q = 3 and 50 kHz codes | at most 10 | nA | 1.244 | 1.423 | 1.325 | schematic, extracted ammof_mocca_core |
+| out_off_wake_1ua | Largest output current, either output, from power-down release until READY, 1 uA on the shortest settle | at most 10 | nA | 1.246 | 1.417 | 1.33 | schematic, extracted ammof_mocca_core |
 | lp_offset_nominal | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch | -20 to 20 | nA | 12.17 | 12.06 | 5.057 | schematic, extracted ammof_mocca_core |
 | lp_offset_nominal_q1 | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch, Q = 1 code | -20 to 20 | nA | -5.53 | -2.099 | -16.51 | schematic, extracted ammof_mocca_core |
-| lp_offset_nominal_q3 | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch, Q = 3 code | -20 to 20 | nA | 0.9028 | 0.3387 | -4.45 | schematic, extracted ammof_mocca_core |
-| c_n1_50k | Node 1 capacitance at the 50 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 9 to 12.2 | pF | 10.54 to 11.09 | 11.52 to 12.06 | 9.545 to 10.12 | schematic, extracted ammof_mocca_core |
-| c_n1_100k | Node 1 capacitance at the 100 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 4.5 to 6.7 | pF | 5.432 to 5.988 | 5.926 to 6.461 | 4.937 to 5.515 | schematic, extracted ammof_mocca_core |
-| c_n1_200k | Node 1 capacitance at the 200 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 2.25 to 3.95 | pF | 2.88 to 3.436 | 3.126 to 3.662 | 2.633 to 3.21 | schematic, extracted ammof_mocca_core |
+| lp_offset_nominal_q3 | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch, Q = 3 code | -20 to 20 | nA | 0.9029 | 0.3387 | -4.45 | schematic, extracted ammof_mocca_core |
+| c_n1_50k | Node 1 capacitance at the 50 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 9 to 12.2 | pF | 10.54 to 11.09 | 11.53 to 12.06 | 9.546 to 10.12 | schematic, extracted ammof_mocca_core |
+| c_n1_100k | Node 1 capacitance at the 100 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 4.5 to 6.7 | pF | 5.433 to 5.989 | 5.926 to 6.462 | 4.938 to 5.516 | schematic, extracted ammof_mocca_core |
+| c_n1_200k | Node 1 capacitance at the 200 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 2.25 to 3.95 | pF | 2.881 to 3.437 | 3.127 to 3.663 | 2.634 to 3.211 | schematic, extracted ammof_mocca_core |
 | c_n2_50k | Node 2 capacitance at the 50 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 18 to 22.5 | pF | 20.28 | 22.26 | 18.3 | schematic, extracted ammof_mocca_core |
 | c_n2_100k | Node 2 capacitance at the 100 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 9 to 11.5 | pF | 10.19 | 11.18 | 9.204 | schematic, extracted ammof_mocca_core |
 | c_n2_200k | Node 2 capacitance at the 200 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 4.5 to 6 | pF | 5.136 | 5.617 | 4.65 | schematic, extracted ammof_mocca_core |
+| vddd_loss_idd | VDDA current 20 us after VDDD falls from an awake macro, VDDA held, at most the power-down limit | at most 100 | nA | 36.13 | 32.74 | 47.32 | schematic, extracted ammof_mocca_core |
+| vddd_loss_out | Largest output current, either output, 20 us after VDDD falls from an awake macro | at most 10 | nA | 0.1422 | 0.1283 | 0.165 | schematic, extracted ammof_mocca_core |
+| vddd_loss_off | From the start of VDDD's fall until the VDDA current stays below a tenth of its awake value and both outputs below 10 nA | at most 10 | us | 4.298 | 4.006 | 4.641 | schematic, extracted ammof_mocca_core |
+| vddd_dip_ready_fall | VDDD dip of 20 us with PD low: READY low this long after the supply starts to fall | at most 2 | us | 0.5002 | 0.5002 | 0.5002 | schematic, extracted ammof_mocca_core |
+| vddd_dip_out_absent | VDDD dip of 20 us with PD low: largest output current, either output, from 10 us after the loss until the supply is back | at most 10 | nA | 0.3485 | 0.3095 | 0.4112 | schematic, extracted ammof_mocca_core |
+| vddd_dip_out_off | VDDD dip of 20 us with PD low: largest output current, either output, from the supply's return until the new READY | at most 10 | nA | 1.013 | 0.9268 | 1.138 | schematic, extracted ammof_mocca_core |
+| vddd_dip_rewake | VDDD dip of 20 us with PD low: supply's return to the new READY, at least BIAS and SETTLE of the new code (a wake-up from its start) and at most the wake limit | 22 to 50 | us | 28.5 | 28.5 | 27.5 | schematic, extracted ammof_mocca_core |
+| vddd_dip_settled | VDDD dip of 20 us with PD low: band-pass envelope within 5 % one pilot period and 2 us after the new READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
+| vddd_dip_new_code | VDDD dip of 20 us with PD low: IA_HI after the new READY, low because the Q = 0.707 code set during the loss was sampled afresh | -0.1 to 0.3 | V | 6.721e-08 | 3.938e-09 | 2.706e-06 | schematic, extracted ammof_mocca_core |
+| vdda_drop_ready_fall | VDDA drop of 20 us with VDDD up: READY low this long after the supply starts to fall | at most 2 | us | 0.8262 | 0.8815 | 0.7811 | schematic, extracted ammof_mocca_core |
+| vdda_drop_out_absent | VDDA drop of 20 us with VDDD up: largest output current, either output, from 10 us after the loss until the supply is back | at most 10 | nA | 0.2732 | 0.3189 | 0.4008 | schematic, extracted ammof_mocca_core |
+| vdda_drop_out_off | VDDA drop of 20 us with VDDD up: largest output current, either output, from the supply's return until the new READY | at most 10 | nA | 1.246 | 1.245 | 1.189 | schematic, extracted ammof_mocca_core |
+| vdda_drop_rewake | VDDA drop of 20 us with VDDD up: supply's return to the new READY, at least BIAS and SETTLE of the new code (a wake-up from its start) and at most the wake limit | 22 to 50 | us | 28.5 | 28.5 | 28.5 | schematic, extracted ammof_mocca_core |
+| vdda_drop_settled | VDDA drop of 20 us with VDDD up: band-pass envelope within 5 % one pilot period and 2 us after the new READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
+| vdda_drop_new_code | VDDA drop of 20 us with VDDD up: IA_HI after the new READY, low because the Q = 0.707 code set during the loss was sampled afresh | -0.1 to 0.3 | V | 6.721e-08 | 3.938e-09 | 2.706e-06 | schematic, extracted ammof_mocca_core |
 <!-- end of row table -->
