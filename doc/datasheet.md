@@ -166,6 +166,13 @@ code is changed to Q = 0.707 during the dip, and the rerun wake-up takes it.
 | VDDA drop: new READY after VDDA is back | 28.5 us | 28.5 us | 28.5 us |
 | VDDA drop: largest output current before the new READY (from 10 us after the loss) | 1.25 nA | 1.25 nA | 1.19 nA |
 
+The same two decks were also run outside CI with the photocurrent at 1 uA (tt and slow, 0.2 uA pilot) and
+20 uA (fast, 4 uA pilot), and from the 200 kHz, Q = 3 codes to the 50 kHz, Q = 0.707 codes at tt with a 50 kHz
+pilot and a 200 us run (ngspice on copies of the run folders of commit 79f6305 with those parameters changed,
+then the benches' own post). In all ten runs READY fell within 0.9 us, no output passed 1.3 nA from 10 us after
+the loss until the new READY, the new READY came 27.5 to 28.5 us after the supply's return (42.5 us on the
+50 kHz, Q = 0.707 codes), and the envelope was settled at READY with 1.5 to 2.0 us to spare.
+
 After each return the new READY leaves the band-pass envelope settled with 1.5 us to spare, and the Q code
 set during the dip is the one in force. The VDDA current 20 us after VDDD is lost is the slow tail of the
 bias turning off, as after PD rises, and is within the power-down limit of 100 nA.
