@@ -169,7 +169,8 @@ code is changed to Q = 0.707 during the dip, and the rerun wake-up takes it.
 The same two decks were also run outside CI with the photocurrent at 1 uA (tt and slow, 0.2 uA pilot) and
 20 uA (fast, 4 uA pilot), and from the 200 kHz, Q = 3 codes to the 50 kHz, Q = 0.707 codes at tt with a 50 kHz
 pilot and a 200 us run (ngspice on copies of the run folders of commit 79f6305 with those parameters changed,
-then the benches' own post). In all ten runs READY fell within 0.9 us, no output passed 1.3 nA from 10 us after
+then the benches' own post; a first try of the code change at 140 us was too short for the post to judge the
+settled envelope). In all eight runs READY fell within 0.9 us, no output passed 1.3 nA from 10 us after
 the loss until the new READY, the new READY came 27.5 to 28.5 us after the supply's return (42.5 us on the
 50 kHz, Q = 0.707 codes), and the envelope was settled at READY with 1.5 to 2.0 us to spare.
 
