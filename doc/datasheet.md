@@ -174,6 +174,13 @@ settled envelope). In all eight runs READY fell within 0.9 us, no output passed 
 the loss until the new READY, the new READY came 27.5 to 28.5 us after the supply's return (42.5 us on the
 50 kHz, Q = 0.707 codes), and the envelope was settled at READY with 1.5 to 2.0 us to spare.
 
+On mismatch samples at tt (the same decks with the kit's mismatch model sections, seeds 11 to 13 for the dip
+and the drop, 11 and 12 for the VDDD loss, run the same way outside CI), READY fell within 0.84 us, no output
+passed 1.25 nA before the new READY, the new READY came 28.5 us after the return with 1.5 us of envelope
+margin, and with VDDD lost the macro turned off within 4.55 us and drew 36.0 and 36.4 nA 20 us after the loss.
+The supmon deck on ten mismatch seeds at each of tt, slow and fast put the flag's clearing level between 1.75
+and 2.22 V and its setting level between 0.53 and 0.86 V.
+
 After each return the new READY leaves the band-pass envelope settled with 1.5 us to spare, and the Q code
 set during the dip is the one in force. The VDDA current 20 us after VDDD is lost is the slow tail of the
 bias turning off, as after PD rises, and is within the power-down limit of 100 nA.
