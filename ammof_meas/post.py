@@ -240,13 +240,14 @@ def transfer(folder):
 
     f0 is taken at 10 uA and held, as the pilot's frequency is, while the average moves.
     """
+    pedestal = logged(folder, "lp_pedestal_a")
     figures = []
     for code in Q_CODES:
         sweep, lp = lp_transfer(folder, code)
         gain = (dc_point(sweep, lp, 12e-6) - dc_point(sweep, lp, 8e-6)) / 4e-6
         figures += [(f"lp_gain_{code}", gain),
                     (f"lp_ua_{code}", dc_point(sweep, lp, 10e-6) * 1e6),
-                    (f"lp_offset_na_{code}", (dc_point(sweep, lp, 0.0) - 1e-6) * 1e9)]
+                    (f"lp_offset_na_{code}", (dc_point(sweep, lp, 0.0) - pedestal) * 1e9)]
         f0, _ = signals.bandpass_f0_q(*bp_response(folder, code, 10))
         figures.append((f"f0_khz_{code}", f0 / 1e3))
         for current in TRANSFER_CURRENTS_UA:

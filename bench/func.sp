@@ -13,7 +13,7 @@ set wr_vecnames
 echo "pilot_hz = 100000"
 echo "pilot_a = 1e-6"
 echo "ipd_a = 1e-5"
-echo "lp_offset_a = 1e-6"
+echo "lp_offset_a = 3e-6"
 save i(vibp) i(vilp) v(ready) v(vddd)
 tran 20n 95u 0 10n
 meas tran vddd_v find v(vddd) at=1u

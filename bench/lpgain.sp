@@ -9,11 +9,11 @@ Ammof low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, a
 set num_threads=1
 save i(vilp)
 
-* The offset is the output with no photocurrent, so that the gain error does not enter it.
+* The offset is the output with no photocurrent less its 3 uA pedestal, so that the gain error does not enter it.
 * Q = 0.707 CODE
 dc ipdc 0 12u 4u
 let gain = (i(vilp)[3] - i(vilp)[2])/4u
-let offset = (i(vilp)[0] - 1u)*1e9
+let offset = (i(vilp)[0] - 3u)*1e9
 echo "gain = $&gain"
 echo "lp_offset_na = $&offset"
 
@@ -23,7 +23,7 @@ alterparam c_nt=0
 reset
 dc ipdc 0 12u 4u
 let gain_q1 = (i(vilp)[3] - i(vilp)[2])/4u
-let offset_q1 = (i(vilp)[0] - 1u)*1e9
+let offset_q1 = (i(vilp)[0] - 3u)*1e9
 echo "gain_q1 = $&gain_q1"
 echo "lp_offset_q1_na = $&offset_q1"
 
@@ -32,7 +32,7 @@ alterparam c_nt=1
 reset
 dc ipdc 0 12u 4u
 let gain_q3 = (i(vilp)[3] - i(vilp)[2])/4u
-let offset_q3 = (i(vilp)[0] - 1u)*1e9
+let offset_q3 = (i(vilp)[0] - 3u)*1e9
 echo "gain_q3 = $&gain_q3"
 echo "lp_offset_q3_na = $&offset_q3"
 .endc

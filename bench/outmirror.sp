@@ -27,20 +27,20 @@ xbias vdda 0 iref en enb vbn vbnc vbp vbpc vcm ammof_bias
 * LOW-PASS RATIO, OFFSETS PARKED
 vdd1 vdd1 0 {vdd}
 iin1 src in1 dc 0.3u ac 1
-x1 vdd1 0 in1 out1 oenb_on enb vbp vbpc vdd1 vdd1 ammof_outmirror
+x1 vdd1 0 in1 out1 oenb_on enb vbp vbpc vdd1 ammof_outmirror
 vm1 ld1 out1 0
 xl1 ld1 ld1 host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LOW-PASS OFFSET AS WIRED IN THE MACRO, NO INPUT
 vdd2 vdd2 0 {vdd}
-x2 vdd2 0 in2 out2 oenb_on enb vbp vbpc in2 vdd2 ammof_outmirror
+x2 vdd2 0 in2 out2 oenb_on enb vbp vbpc in2 ammof_outmirror
 vm2 ld2 out2 0
 xl2 ld2 ld2 host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LOW-PASS SWITCHED OFF, GATE LINE CHARGED
 vdd3 vdd3 0 {vdd}
 iin3 src in3 0.6u
-x3 vdd3 0 in3 out3 oenb_off enb vbp vbpc in3 vdd3 ammof_outmirror
+x3 vdd3 0 in3 out3 oenb_off enb vbp vbpc in3 ammof_outmirror
 vm3 ld3 out3 0
 xl3 ld3 ld3 host host sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -96,7 +96,7 @@ let bp_pole_khz = 1e-3*bp_pole
 print lp_pole_khz bp_pole_khz
 
 * SUPPLY CURRENT FROM A TRANSIENT
-* The low-pass mirror as wired in the macro: replica, one offset unit, and the dump while switched off.
+* The low-pass mirror as wired in the macro: replica, three offset units, and the dump while switched off.
 tran 0.5u 40u
 meas tran on_supply avg i(vdd2) from=20u to=40u
 meas tran off_supply avg i(vdd3) from=20u to=40u

@@ -9,6 +9,7 @@ Ammof outputs against the photodiode current, 100 kHz code, every Q code
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "lp_pedestal_a = 3e-6"
 save i(vilp) i(vibp)
 
 foreach qcode 0707 1 3

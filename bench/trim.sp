@@ -5,6 +5,7 @@ Ammof whole macro with its sequencer at the lowest IREF trim, Q = 0.707 code, 20
 .csparam pilot_a={pil_amp}
 .csparam pilot_hz={fpil}
 .csparam iref_a={iref_trim}
+.csparam lp_offset_a={3u*iref_trim/1u}
 .include $ROOT/bench/fixture.inc
 .include $ROOT/spice/ammof.spice
 .include $ROOT/spice/ammof_analog.spice
@@ -26,11 +27,11 @@ set wr_vecnames
 echo "iref_a = $&iref_a"
 
 * FIGURES THE FUNC MEASUREMENT READS
-* The low-pass offset is taken as its nominal 1 uA, as in the func bench, although it scales with IREF.
+* The low-pass pedestal comes from VBP units, so it is taken as 3 uA scaled with the trim.
 echo "pilot_hz = $&pilot_hz"
 echo "pilot_a = $&pilot_a"
 echo "ipd_a = $&ipd_a"
-echo "lp_offset_a = 1e-6"
+echo "lp_offset_a = $&lp_offset_a"
 
 save i(vibp) i(vilp) v(ready) v(vddd)
 tran 20n 120u 0 10n

@@ -139,7 +139,7 @@ def codes_table(supply_runs, transfer_runs, corners, command):
 
     out += ["", "## Low-pass gain and setpoint", "",
             "Incremental gain ILP/IPD between 8 and 12 uA, ILP at 10 uA, and ILP with no photocurrent less its",
-            "1 uA offset, no mismatch.", "",
+            "3 uA pedestal, no mismatch.", "",
             "| Q code | Figure | " + " | ".join(corners) + " |",
             "|---|---|" + "---|" * len(corners)]
     for code in post.Q_CODES:

@@ -29,8 +29,7 @@ xota2 VDDA VSS N2 VCM N1 LPO EN ENB VBN VBNC VBP VBPC ammof_ota2
 xcap  VDDA VSS N1 N2 VCM RST RSTB B1 B1B B2 B2B ammof_capbank
 
 * OUTPUT MIRRORS
-* The low-pass mirror takes one offset unit and parks the other on VDDA, where it carries no current.
-xlpo VDDA VSS LPO ILP OENB ENB VBP VBPC LPO VDDA ammof_outmirror
+xlpo VDDA VSS LPO ILP OENB ENB VBP VBPC LPO ammof_outmirror
 xbpo VDDA VSS BPO IBP OENB ENB VBP VBPC BPO BPO ammof_outmirror_bp
 
 * WIRE LOADS

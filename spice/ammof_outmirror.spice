@@ -1,4 +1,4 @@
-.subckt ammof_outmirror VDDA VSS IN OUT OENB ENB VBP VBPC OFSA OFSB
+.subckt ammof_outmirror VDDA VSS IN OUT OENB ENB VBP VBPC OFS
 
 * MIRROR X10
 * The gate line is tied to the input diode, so it charges from bias_en on and is settled at READY.
@@ -22,13 +22,17 @@ XB1   B1   B1   BM   VSS  sg13_hv_nmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u   
 XB1B  BM   B1   VSS  VSS  sg13_hv_nmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u
 
 * OFFSET SOURCES
-* On with bias_en, so their current charges the gate line during BIAS and SETTLE.
-XOA   SA   VBP  VDDA VDDA sg13_hv_pmos w=0.96u l=10u as=0.48p ad=0.48p ps=2.92u pd=2.92u  $ VBP units run 4 % above 0.1 uA at every corner
+* Three units give a 3 uA pedestal at the pin, at least four times the offset's sigma over mismatch at every
+* Q code. They are on with bias_en, so their current charges the gate line during BIAS and SETTLE.
+XOA   SA   VBP  VDDA VDDA sg13_hv_pmos w=0.958u l=10u as=0.48p ad=0.48p ps=2.92u pd=2.92u  $ VBP units run 4 % above 0.1 uA; 0.958u also centres the filter's own offset over the Q codes
 XOAS  SA2  ENB  SA   VDDA sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
-XOAC  OFSA VBPC SA2  VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
-XOB   SB   VBP  VDDA VDDA sg13_hv_pmos w=0.96u l=10u as=0.48p ad=0.48p ps=2.92u pd=2.92u
+XOAC  OFS  VBPC SA2  VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XOB   SB   VBP  VDDA VDDA sg13_hv_pmos w=0.958u l=10u as=0.48p ad=0.48p ps=2.92u pd=2.92u
 XOBS  SB2  ENB  SB   VDDA sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
-XOBC  OFSB VBPC SB2  VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XOBC  OFS  VBPC SB2  VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XOC   SC   VBP  VDDA VDDA sg13_hv_pmos w=0.958u l=10u as=0.48p ad=0.48p ps=2.92u pd=2.92u
+XOCS  SC2  ENB  SC   VDDA sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
+XOCC  OFS  VBPC SC2  VDDA sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 
 * WIRE LOADS
 CW1 IN VSS 20f

@@ -35,8 +35,9 @@ def write_tone(path, frequency, amplitude, stop, dc=2e-6):
 
 
 def transfer_folder(folder, lp_gains=(0.2, 0.1414, 0.0471), bp_gain=0.2, low_gain=0.15):
+    (folder / "run.log").write_text("lp_pedestal_a = 3e-6\n")
     for code, lp_gain in zip(post.Q_CODES, lp_gains):
-        write_lp(folder / f"lp_q{code}.txt", lp_gain, 1e-6 + 5e-9)
+        write_lp(folder / f"lp_q{code}.txt", lp_gain, 3e-6 + 5e-9)
         for current in post.TRANSFER_CURRENTS_UA:
             write_ac(folder / f"bp_q{code}_i{current}.txt", 100e3, 1.0, low_gain if current == 1 else bp_gain)
 
@@ -46,7 +47,7 @@ def test_transfer_known_answer(tmp_path):
     figures = dict(post.transfer(tmp_path))
     assert figures["lp_gain_0707"] == pytest.approx(0.2, rel=1e-3)
     assert figures["lp_gain_3"] == pytest.approx(0.0471, rel=1e-3)
-    assert figures["lp_ua_1"] == pytest.approx(1.005 + 10 * 0.1414, rel=1e-3)
+    assert figures["lp_ua_1"] == pytest.approx(3.005 + 10 * 0.1414, rel=1e-3)
     assert figures["lp_offset_na_0707"] == pytest.approx(5, abs=0.01)
     assert figures["f0_khz_1"] == pytest.approx(100, rel=2e-3)
     assert figures["bp_gain_10ua_3"] == pytest.approx(0.2, rel=2e-3)
@@ -55,8 +56,18 @@ def test_transfer_known_answer(tmp_path):
 
 def test_transfer_negative_offset_keeps_its_sign(tmp_path):
     transfer_folder(tmp_path)
-    write_lp(tmp_path / "lp_q1.txt", 0.1414, 1e-6 - 12e-9)
+    write_lp(tmp_path / "lp_q1.txt", 0.1414, 3e-6 - 12e-9)
     assert dict(post.transfer(tmp_path))["lp_offset_na_1"] == pytest.approx(-12, abs=0.01)
+
+
+def test_transfer_without_its_pedestal_fails(tmp_path):
+    transfer_folder(tmp_path)
+    (tmp_path / "run.log").write_text("lp_pedestal_a = three\n")
+    with pytest.raises(MeasurementError):
+        post.transfer(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasurementError):
+        post.transfer(tmp_path)
 
 
 def test_transfer_missing_current_fails(tmp_path):
