@@ -174,18 +174,27 @@ def wake_figures(data, pilot, release, ready):
 def func(folder):
     data = read(Path(folder) / "func.txt")
     time = column(data, "time")
-    pilot = logged(folder, "pilot_hz")
-    pilot_amplitude = logged(folder, "pilot_a")
-    photo_current = logged(folder, "ipd_a")
-    lp_offset = logged(folder, "lp_offset_a")
     vddd = logged(folder, "vddd_v")
     ready = ready_time(time, column(data, "v(ready)"), vddd / 2)
 
     # settle two periods past READY, then whole periods to the end
-    start = ready + 2 / pilot
+    return gains(folder, data, ready + 2 / logged(folder, "pilot_hz"))
+
+
+def steady(folder):
+    """The func figures of an analog-top run with its controls static, from the time the deck names."""
+    return gains(folder, read(Path(folder) / "func.txt"), logged(folder, "start_s"))
+
+
+def gains(folder, data, start):
+    time = column(data, "time")
+    pilot = logged(folder, "pilot_hz")
+    pilot_amplitude = logged(folder, "pilot_a")
+    photo_current = logged(folder, "ipd_a")
+    lp_offset = logged(folder, "lp_offset_a")
     periods = int(np.floor((time[-1] - start) * pilot))
     if periods < 4:
-        raise MeasurementError("fewer than four pilot periods after READY")
+        raise MeasurementError("fewer than four pilot periods to measure")
     bp_gain = abs(signals.tone(time, column(data, "i(vibp)"), pilot, start, periods)) / pilot_amplitude
     grid, lp = signals.uniform(time, column(data, "i(vilp)"), start, start + periods / pilot, 256 * pilot)
     lp_gain = (float(np.mean(lp)) - lp_offset) / photo_current
@@ -288,7 +297,7 @@ def pilot(folder):
 
 
 BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "rewake": rewake, "func": func,
-           "transfer": transfer, "pilot": pilot}
+           "steady": steady, "transfer": transfer, "pilot": pilot}
 
 
 def main(argv):

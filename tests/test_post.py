@@ -172,6 +172,40 @@ def test_func_without_ready_fails(tmp_path):
         post.func(tmp_path)
 
 
+def steady_folder(folder, start="30e-6"):
+    pilot = 100e3
+    time = np.linspace(0, 80e-6, 16001)
+    # a start-up transient that the measurement must skip
+    kick = np.where(time < 20e-6, 3e-6, 0.0)
+    bp = 2e-6 + kick + 0.8 * 4e-6 * 0.2 * np.sin(2 * np.pi * pilot * time)
+    lp = 2.4e-6 + kick + 0.23 * 20e-6
+    rows = [" time i(vibp) i(vilp)"]
+    rows += [f" {t:.9e} {b:.9e} {l:.9e}" for t, b, l in zip(time, bp, np.broadcast_to(lp, time.shape))]
+    (folder / "func.txt").write_text("\n".join(rows) + "\n")
+    log = f"pilot_hz = 1e5\npilot_a = 4e-6\nipd_a = 2e-5\nlp_offset_a = 2.4e-6\n"
+    (folder / "run.log").write_text(log + (f"start_s = {start}\n" if start else ""))
+
+
+def test_steady_gains_from_the_start_time(tmp_path):
+    steady_folder(tmp_path)
+    named = dict(post.steady(tmp_path))
+    assert named["bp_gain"] == pytest.approx(0.16, rel=0.01)
+    assert named["lp_gain"] == pytest.approx(0.23, rel=0.01)
+    assert named["gain_err"] == pytest.approx(0.2, rel=0.02)
+
+
+def test_steady_start_inside_the_kick_reads_it(tmp_path):
+    steady_folder(tmp_path, start="5e-6")
+    assert dict(post.steady(tmp_path))["lp_gain"] > 0.25
+
+
+@pytest.mark.parametrize("start", [None, "late", "75e-6"])
+def test_steady_without_a_usable_start_fails(tmp_path, start):
+    steady_folder(tmp_path, start=start)
+    with pytest.raises(MeasurementError):
+        post.steady(tmp_path)
+
+
 def write_columns(folder, time, bp, lp, ready, node, vcm):
     rows = [" time i(vibp) i(vilp) v(ready) v(xdut.xanalog.n1) v(xdut.xanalog.vcm)"]
     rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(time, bp, lp, ready, node, vcm)]
