@@ -10,7 +10,7 @@ CORNER   ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv seq seq-tb flow layout layout-plot model test pytest signoff demo sim crossings plots clean
-.PHONY: model-thd model-selectivity model-lpstep curves pilot-sweep codes row-table
+.PHONY: model-thd model-selectivity model-lpstep curves pilot-sweep codes trim-samples row-table
 
 all: seq layout model
 
@@ -153,6 +153,14 @@ codes: venv all
 	    --transfer $(SHEET_RUNS)/transfer/spec/transfer --corners $(SHEET_CORNERS) \
 	    --command "make codes ($(CODES_SUPPLY); $(CODES_TRANSFER))" > $(SHEET_RUNS)/codes.md
 	mv $(SHEET_RUNS)/codes.md doc/codes.md
+
+TRIM_RUN := $(SHEET_SIM) trim_steady --corner slow,fast --samples 30 -j 2 --out $(SHEET_RUNS)/trim
+
+trim-samples: venv all
+	$(TRIM_RUN)
+	$(PYTHON) scripts/datasheet_tables.py trim --trim $(SHEET_RUNS)/trim/spec/trim_steady --corners slow,fast \
+	    --command "make trim-samples ($(TRIM_RUN))" > $(SHEET_RUNS)/trim_samples.md
+	mv $(SHEET_RUNS)/trim_samples.md doc/trim_samples.md
 
 clean:
 	rm -rf build

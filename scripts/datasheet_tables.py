@@ -2,6 +2,7 @@
 """Write the datasheet's per-code tables from the run folders of the datasheet benches."""
 import argparse
 import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -150,12 +151,48 @@ def codes_table(supply_runs, transfer_runs, corners, command):
     return "\n".join(out) + "\n"
 
 
+def sample_folders(runs, corner, count):
+    folders = {}
+    for sample in range(1, count + 1):
+        folder = Path(runs) / f"{corner}_sample_{sample}"
+        if not folder.is_dir():
+            raise SystemExit(f"{folder}: missing")
+        folders[sample] = folder
+    return folders
+
+
+def trim_table(runs, corners, count, command, limit=0.3):
+    out = ["# IREF trim over mismatch", "",
+           f"Made by `{command}` at commit {commit()}, from the trim_steady bench on the analog top (every block",
+           "as its schematic, the MO-CCCA core as its extracted layout), with fixed-seed mismatch samples.", "",
+           "IREF is trimmed to 0.8 uA. The photodiode carries 20 uA with a 20 % pilot at 100 kHz on the Q = 0.707",
+           "and 100 kHz codes, with the controls static. The gain error is the larger relative error of the",
+           "band-pass pilot gain and the low-pass gain (its pedestal scaled with the trim) against 0.2, measured",
+           f"from 30 us over four or more periods. The func limit is {limit}. The low-pass gain is taken from",
+           "the output less its pedestal, as the func row takes it, so it carries each sample's low-pass offset.", "",
+           "| Corner | Samples | Within the limit | Gain error, median | Gain error, worst | Worst sample "
+           "| Band-pass gain, least and most |",
+           "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        figures = figures_of(post.steady, sample_folders(runs, corner, count))
+        errors = {sample: named["gain_err"] for sample, named in figures.items()}
+        worst = max(errors, key=errors.get)
+        within = sum(1 for error in errors.values() if error <= limit)
+        median = statistics.median(errors.values())
+        bp_gains = [named["bp_gain"] for named in figures.values()]
+        out.append(f"| {corner} | {count} | {within} | {median:.3f} | {errors[worst]:.3f} | {worst} "
+                   f"| {min(bp_gains):.4f} to {max(bp_gains):.4f} |")
+    return "\n".join(out) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("table", choices=["pilot", "codes"])
+    parser.add_argument("table", choices=["pilot", "codes", "trim"])
     parser.add_argument("--pilot", help="folder of the pilot bench's corner folders")
     parser.add_argument("--supply", help="folder of the supply_codes bench's corner folders")
     parser.add_argument("--transfer", help="folder of the transfer bench's corner folders")
+    parser.add_argument("--trim", help="folder of the trim_steady bench's sample folders")
+    parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--corners", default="tt,slow,fast")
     parser.add_argument("--command", required=True, help="the command that made the runs")
     args = parser.parse_args()
@@ -164,6 +201,10 @@ def main():
         if not args.pilot:
             parser.error("pilot needs --pilot")
         sys.stdout.write(pilot_table(args.pilot, corners, args.command))
+    elif args.table == "trim":
+        if not args.trim:
+            parser.error("trim needs --trim")
+        sys.stdout.write(trim_table(args.trim, corners, args.samples, args.command))
     else:
         if not (args.supply and args.transfer):
             parser.error("codes needs --supply and --transfer")

@@ -54,3 +54,30 @@ def test_missing_supply_figure_fails(tmp_path):
     folders = datasheet_tables.corner_folders(tmp_path, ["tt"])
     with pytest.raises(SystemExit):
         datasheet_tables.logged_of(folders, ["idd_ua_f50_q0707", "idd_ua_f50_q1"])
+
+
+def trim_sample(folder, bp_gain, lp_gain):
+    import numpy as np
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 80e-6, 8001)
+    bp = 2e-6 + bp_gain * 4e-6 * np.sin(2 * np.pi * 100e3 * time)
+    rows = [" time i(vibp) i(vilp)"] + [f" {t:.9e} {b:.9e} {2.4e-6 + lp_gain * 20e-6:.9e}" for t, b in zip(time, bp)]
+    (folder / "func.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text("pilot_hz = 1e5\npilot_a = 4e-6\nipd_a = 2e-5\nlp_offset_a = 2.4e-6\nstart_s = 30e-6\n")
+
+
+@pytest.mark.parametrize("gains", [((0.2, 0.2), (0.1, 0.2)), ((0.1, 0.2), (0.2, 0.2))])
+def test_trim_table_finds_the_worst_sample_in_either_order(tmp_path, monkeypatch, gains):
+    monkeypatch.setattr(datasheet_tables, "commit", lambda: "abc1234")
+    for sample, (bp_gain, lp_gain) in enumerate(gains, start=1):
+        trim_sample(tmp_path / f"slow_sample_{sample}", bp_gain, lp_gain)
+    table = datasheet_tables.trim_table(tmp_path, ["slow"], 2, "make trim-samples")
+    worst = [sample for sample, (bp_gain, _) in enumerate(gains, start=1) if bp_gain == 0.1][0]
+    assert f"| slow | 2 | 1 | 0.250 | 0.500 | {worst} | 0.1000 to 0.2000 |" in table
+
+
+def test_trim_table_with_a_sample_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet_tables, "commit", lambda: "abc1234")
+    trim_sample(tmp_path / "fast_sample_1", 0.2, 0.2)
+    with pytest.raises(SystemExit):
+        datasheet_tables.trim_table(tmp_path, ["fast"], 2, "make trim-samples")

@@ -415,6 +415,11 @@ that feed the MO-CCCA's input follower is 1.5 % narrower, so IB into X is 1.5 nA
 +12.2 nA at tt, slow and fast (signoff sim lpgain at each corner, no mismatch), against 20 nA. The core's step
 itself is not cured, because that needs a change in the drawn core.
 
+The trim stays for now, for this reason: the core's step is 13 to 17 nA at the pin against an offset sigma of
+about 470 nA from mismatch (30 samples at each corner), and the pedestal is sized to that sigma, so a cure in
+the core would move the nominal part by a few percent of the spread and change no row's margin. The core is
+redrawn with the signal path, and the step is taken out there, with the trim, in one change.
+
 ## Sequencer state after a supply dip
 
 PD was the sequencer's only reset. After VDDD dipped to 0 V with PD low, every register came back in an
@@ -466,3 +471,17 @@ buffer is on transistors and passes that state at a supply too low for logic. Th
 within the first clocks, and no output current flows. The bench prints READY's largest value while VDDD
 is absent (ready_absent_max_v) and holds no row on it: READY has no meaning while the logic supply is below
 its range.
+
+## Low-pass pedestal inside the offset spread
+
+With one offset unit the low-pass pedestal was 1 uA at the pin, while the offset's sigma over 30 samples was
+499, 455 and 245 nA at the Q = 0.707, 1 and 3 codes at tt (515, 472, 254 nA at slow, 467, 424, 228 nA at fast;
+signoff sim lpgain with 30 samples at each corner). A part at 2 sigma needs a negative output with no light, so
+the one-quadrant mirror clips and the average-power loop sees a dead zone at low current. Reducing the offset
+to the 150 nA goal is not in reach without a faster MO-CCCA (see "Low-pass offset spread grew with the faster
+OTA1").
+
+Fix: the low-pass mirror takes three offset units, so the pedestal is 3 uA, six sigma at the worst code and
+corner. Rows hold the sigma at every Q code to a quarter of the pedestal. The units are 0.958 um wide, which
+centres the nominal offset (pedestal error and filter offset together) at -9.6 to +13.1 nA over the codes and
+corners. The two extra units cost 0.2 uA from VDDA.
