@@ -19,7 +19,7 @@ rntb ntb0 nthirdb 1k
 
 * BLOCKS OF THE LOOP
 xbias  vdda 0 iref en enb vbn vbnc vbp vbpc vcm ammof_bias
-xfront vdda 0 ipd x en enb ammof_front
+xfront vdda 0 ipd x en enb vbn vbp ammof_front
 xota1  vdda 0 n1 vcm n2 x bpo en enb vbn vbnc vbp vbpc ammof_ota1
 xmocca vdda 0 x a b en enb vbn vbnc vbp vbpc ammof_mocca
 xcore  vdda 0 a b n1c en enb iahi iahib nthird nthirdb vbn vbnc vbp vbpc ammof_mocca_core

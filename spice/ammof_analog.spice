@@ -16,7 +16,7 @@ xsupmon VDDA VDDD VSS VBP OFF SUPPLY_OK ammof_supmon
 
 * BIAS AND FRONT
 xbias  VDDA VSS IREF EN ENB VBN VBNC VBP VBPC VCM ammof_bias
-xfront VDDA VSS IPD X EN ENB ammof_front
+xfront VDDA VSS IPD X EN ENB VBN VBP ammof_front
 
 * MO-CCCA
 xmocca VDDA VSS X A B EN ENB VBN VBNC VBP VBPC ammof_mocca
