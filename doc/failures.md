@@ -466,3 +466,29 @@ buffer is on transistors and passes that state at a supply too low for logic. Th
 within the first clocks, and no output current flows. The bench prints READY's largest value while VDDD
 is absent (ready_absent_max_v) and holds no row on it: READY has no meaning while the logic supply is below
 its range.
+
+## Regulated front input: gain stage on a diode lift
+
+The first regulated input drove the PMOS cascode's gate from a narrow, long NMOS whose source stood on a
+diode, to lift IPD above the input units' gate. That stage ran in strong inversion and the diode degenerated
+it, so its gain above the PI zero was about 1. The cascode's gate then hung on the 2 MOhm load resistor,
+and its source looked inductive against the photodiode: the current gain to X peaked 2.6 dB near 3 MHz at
+10 uA (front bench at tt, `signoff sim`).
+
+Fix: a narrow, long source follower gives the level shift, and the gain stage is a wide device in weak
+inversion with its source on VSS, so the follower's Vgs sets the drain room of both the stage and the cascode.
+
+## Regulated front input: peaking at 20 uA
+
+With the gain stage fixed, the loop peaked 2 to 9.5 dB at 20 uA on the 5 pF photodiode at slow, where the
+cascode's gm and the stage's output pole meet, and the gain above the PI zero is highest (rhigh and gm both
+rise in the cold). A resistor in the cascode's source alone cured it only because the stage's output fell
+to 30 to 90 mV at 20 uA, which left the loop without gain. A larger capacitance on the stage's output, in
+place of the resistor, made it worse.
+
+Fix: a narrower follower lifts IPD to 1.5 to 1.8 V, so the stage keeps at least 0.4 V at 20 uA, a 7.8 kOhm
+rppd caps the cascode's gm, and 0.15 pF from IPD to the follower's output carries the signal past the
+follower's pole. The loop now peaks at most 0.42 dB over 1 to 20 uA on 5 and 10 pF at tt, slow and fast.
+
+A 10 pF integral capacitor, tried to flatten the small in-band bump of the PI load, lowered the 1 uA gain at
+200 kHz to 0.94 at fast, because the integral part's phase had been offsetting the photodiode's. It is 5 pF.
