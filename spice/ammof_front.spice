@@ -16,7 +16,7 @@ XMP0 NG VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96
 XMP1 NG VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMP2 NG VBP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XRZ NG NZ VSS rhigh w=0.5u l=42u b=4  ; about 620 kOhm, loop gain of 2 to 4.5 above the zero
-XCC NZ VSS cap_cmim w=58u l=58u  ; 5 pF, integral part no larger than the loop needs at 1 uA
+XCC NZ VSS cap_cmim w=58u l=58u  ; 5 pF, a larger one lowers the 1 uA gain at 200 kHz
 XCFF IPD AG cap_cmim w=10u l=10u  ; 0.15 pF, carries IPD past the follower's pole
 CAG AG VSS 5f
 CNG NG VSS 5f
