@@ -15,7 +15,7 @@ echo "pilot_a = 1e-6"
 echo "ipd_a = 1e-5"
 echo "lp_offset_a = 3e-6"
 save i(vibp) i(vilp) v(ready) v(vddd)
-tran 20n 95u 0 10n
+tran 20n 95u 0 100n
 meas tran vddd_v find v(vddd) at=1u
 wrdata func.txt i(vibp) i(vilp) v(ready)
 .endc

@@ -34,7 +34,7 @@ echo "ipd_a = $&ipd_a"
 echo "lp_offset_a = $&lp_offset_a"
 
 save i(vibp) i(vilp) v(ready) v(vddd)
-tran 20n 120u 0 10n
+tran 20n 120u 0 100n
 meas tran vddd_v find v(vddd) at=1u
 wrdata func.txt i(vibp) i(vilp) v(ready)
 .endc

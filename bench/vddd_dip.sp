@@ -15,7 +15,7 @@ echo "pilot_hz = 100000"
 echo "loss_s = 40e-6"
 echo "release_s = 62e-6"
 save i(vibp) i(vilp) v(ready) v(vddd_sw) v(xdut.xanalog.n1) v(xdut.xanalog.vcm) v(xdut.ia_hi)
-tran 20n 140u 0 10n
+tran 20n 140u 0 100n
 meas tran vddd_v find v(vddd_sw) at=1u
 meas tran ia_hi_v find v(xdut.ia_hi) at=139u
 echo "new_code_v = $&ia_hi_v"

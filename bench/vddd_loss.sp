@@ -10,7 +10,7 @@ Ammof losing VDDD while awake at the Q = 1 code, 10 uA with a 20 % pilot, VDDA h
 .control
 set num_threads=1
 save i(vdda_sw) i(vibp) i(vilp) v(ready) v(vddd_sw) v(xdut.xanalog.off)
-tran 20n 65u 0 10n
+tran 20n 65u 0 100n
 
 * AWAKE BEFORE THE LOSS
 meas tran ready_before find v(ready) at=39u

@@ -325,9 +325,11 @@ are not fixed yet; the plan's fix is given for each, and no row of the project c
      - The LP offset sigma (468 nA) is close to the 1 uA pedestal, so a few parts in a hundred clip at
        low photocurrent.
      - serious
-     - Not fixed yet. The offset is now sampled at every Q code (rows lp_offset, lp_offset_q1,
-       lp_offset_q3, stretch goals, missed and listed as pending). Plan: a pedestal of at least 4 sigma.
-     - lpgain bench (30 samples per Q code)
+     - The low-pass mirror takes three offset units, a 3 uA pedestal, nearly six sigma of the offset at
+       the worst code and corner. The 150 nA sigma goal stays missed and listed as pending. The IREF trim
+       range is run on 30 samples at 0.8 uA and 20 uA, slow and fast (make trim-samples).
+     - lpgain bench (rows lp_offset_pedestal, lp_offset_pedestal_q1, lp_offset_pedestal_q3, and the
+       stretch goals lp_offset, lp_offset_q1, lp_offset_q3); trim-samples record
    * - B4
      - No bench measures noise; at 1 uA a 20 % pilot has about 5 dB SNR in the band-pass bandwidth at
        Q = 3, and VCM gives most of the noise.
@@ -337,9 +339,11 @@ are not fixed yet; the plan's fix is given for each, and no row of the project c
    * - B5
      - At 1 uA on a 10 pF photodiode the 200 kHz, Q = 3 pilot gain is 0.76 to 0.83 of its 10 uA value.
      - moderate
-     - Not fixed yet. Plan: a lower front input impedance with its own loop row. The datasheet gives the
-       pilot gain at 1 uA on every code.
-     - make pilot-sweep (datasheet section Pilot gain at 1 uA)
+     - A regulated cascode holds the front's input: a follower and a common-source stage with a PI load
+       drive a PMOS cascode above the input units. The gain at 1 uA is within 0.99 to 1.03 of its 10 uA
+       value on every f0 code at tt, slow and fast.
+     - pilot_ac bench (rows pilot_1u_50, pilot_1u_100, pilot_1u_200); front bench (row front_loop_peak);
+       make pilot-sweep
    * - B6
      - XMVPC in ammof_bias had L = 12 um, outside the model's range of 0.4 to 10 um.
      - minor

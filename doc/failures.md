@@ -511,3 +511,15 @@ follower's pole. The loop now peaks at most 0.42 dB over 1 to 20 uA on 5 and 10 
 
 A 10 pF integral capacitor, tried to flatten the small in-band bump of the PI load, lowered the 1 uA gain at
 200 kHz to 0.94 at fast, because the integral part's phase had been offsetting the photodiode's. It is 5 pF.
+
+## Co-simulation stopped at a VDDA edge with a 100 ns step
+
+To shorten CI, the largest time step of the supply and function benches was raised from 10 to 100 ns. The
+vddd_dip, vddd_loss, func and trim benches gave the same figures as with 10 ns (vddd_dip at tt: READY
+28.504 us after the return, margin 1.504 us, output current before READY 1.03 against 1.03 nA, band-pass
+glitch 9.6 against 5 nA; func 0.014, 0.013, 0.034 at tt, slow, fast) in about half the time. The vdda_drop
+bench stopped at slow and fast with "time reversal ... in Icarus Shim VPI" just after VDDA started to fall
+(40.8 us), when ngspice rejected a long step that the Icarus shim had already advanced to.
+
+Fix: vdda_drop keeps its 10 ns step, and the other four run at 100 ns. The time reversal is a limit of the
+shim between ngspice and Icarus, and a step short enough for the supply edge avoids it.
