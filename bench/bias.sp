@@ -3,8 +3,7 @@ Ammof bias block bench
 * Wire: 150 um a line at 10 fF/um. VCM also carries the capacitor bank at the 50 kHz code, reset until 28 us,
 * and the node-1 trim block at the Q = 0.707 code, which are the sequencer's codes in power-down.
 * Three more bias blocks drive VCM steps of 0.3 uA. The first has the bank at the 50 kHz code held in reset and
-* the trim block at the Q = 3 code, so both trim units are also parked on VCM (the heaviest load, because the
-* bank's own units return to VCM and load it with nothing). The second has
+* the trim block at the Q = 3 code, so both trim units are also parked on VCM (the heaviest load). The second has
 * the bank at the 200 kHz code out of reset, with its six off units parked on VCM. The third has the 50 kHz code
 * out of reset and the Q = 0.707 code, where nothing is parked and only the MIM, the wire and the gates load VCM.
 

@@ -1,8 +1,7 @@
 * ammof capacitor bank block bench
 VDD  vdda 0 {vdd}
-* C1 and C2 return to VCM, so VCM is held at AC ground for the admittance runs.
 VCMS vcms 0 1.6
-RCM  vcms vcm 1
+RCM  vcms vcm 10k
 VN1  n1 0 dc {1.6+vof} ac 1
 VN2  n2 0 dc {1.6+vof} ac 1
 VRST  rst  0 0

@@ -90,19 +90,19 @@ XMVL2 nvg nvo VDDA VDDA sg13_hv_pmos w=7.5u l=0.5u as=1.35p ad=1.35p ps=8.86u pd
 XMVLOFF nvo EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
 XMVGOFF nvg EN VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-up
 * The gate node is loaded by a PMOS string of about 2 MOhm to nvo. Its pole sits at 1.5 to 2 MHz, at least
-* three times the loop bandwidth when only gates and the MIM load VCM.
+* three times the loop bandwidth when only gates and the MIM load VCM, and the loop still crosses over near
+* 100 kHz with the reset bank on VCM.
 XMVR0 nvg VSS nvr1 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; triode, gate at VSS
 XMVR1 nvr1 VSS nvr2 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMVR2 nvr2 VSS nvr3 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMVR3 nvr3 VSS nvr4 VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMVR4 nvr4 VSS nvo VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 * On wake the pair pulls the gate far below its idle level, which alone gave the pull-up 0.5 mA at slow. The
-* long diode copies the pull-up at 1/200 by W/L, so the gate stops where the pair's current flows into it.
-* With C1 and C2 returned to VCM, nothing but the MIM, the wire and the gates loads VCM on wake, and a
-* stronger pull-up overshoots by about 80 mV that the 0.3 uA sink then takes 4 us to remove.
+* long diode copies the pull-up at 1/800 by W/L, so the gate stops where the pair's current flows into it and
+* the pull-up peaks at 75 to 165 uA over the corners.
 * The clamp is 12 um long as two 6 um devices in series on one gate, because the model stops at 10 um.
-XMVPC0 nvpc nvg VDDA VDDA sg13_hv_pmos w=1.2u l=6u as=0.576p ad=0.576p ps=3.36u pd=3.36u  ; gate clamp, upper half
-XMVPC1 nvg nvg nvpc VDDA sg13_hv_pmos w=1.2u l=6u as=0.576p ad=0.576p ps=3.36u pd=3.36u  ; lower half
+XMVPC0 nvpc nvg VDDA VDDA sg13_hv_pmos w=0.3u l=6u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; gate clamp, upper half
+XMVPC1 nvg nvg nvpc VDDA sg13_hv_pmos w=0.3u l=6u as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; lower half
 CVT nvt VSS 5f
 CVO nvo VSS 5f
 CVG nvg VSS 5f

@@ -1,22 +1,20 @@
 .subckt ammof_capbank VDDA VSS N1 N2 VCM RST RSTB B1 B1B B2 B2B
 
 * C1 UNITS ON N1
-* Both plates return to VCM, so the noise of VCM is common to every plate and to the OTAs' reference
-* inputs, and parked or reset units load VCM with nothing.
-XC11  N1   VCM cap_cmim w=40.8u l=40.8u                           $ 2.5 pF, always on
-XC12  P12  VCM cap_cmim w=40.8u l=40.8u
-XC13  P13  VCM cap_cmim w=40.8u l=40.8u
-XC14  P14  VCM cap_cmim w=40.8u l=40.8u
+XC11  N1   VSS cap_cmim w=40.8u l=40.8u                           $ 2.5 pF, always on
+XC12  P12  VSS cap_cmim w=40.8u l=40.8u
+XC13  P13  VSS cap_cmim w=40.8u l=40.8u
+XC14  P14  VSS cap_cmim w=40.8u l=40.8u
 
 * C2 UNITS ON N2 WITH SERIES R
 XR21  N2   P21  VSS rppd w=1u l=48u b=0                           $ R times 5 pF cancels the OTA lag at f0
 XR22  Q22  P22  VSS rppd w=1u l=48u b=0
 XR23  Q23  P23  VSS rppd w=1u l=48u b=0
 XR24  Q24  P24  VSS rppd w=1u l=48u b=0
-XC21  P21  VCM cap_cmim w=57.6u l=57.6u                           $ 5 pF, always on
-XC22  P22  VCM cap_cmim w=57.6u l=57.6u
-XC23  P23  VCM cap_cmim w=57.6u l=57.6u
-XC24  P24  VCM cap_cmim w=57.6u l=57.6u
+XC21  P21  VSS cap_cmim w=57.6u l=57.6u                           $ 5 pF, always on
+XC22  P22  VSS cap_cmim w=57.6u l=57.6u
+XC23  P23  VSS cap_cmim w=57.6u l=57.6u
+XC24  P24  VSS cap_cmim w=57.6u l=57.6u
 
 * CODE SWITCHES
 XS12  N1 B1 B1B P12 VDDA VSS ammof_capbank_switch
