@@ -73,7 +73,7 @@ XMNOFF VBNC ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.9
 * noise at f0, Q = 3, 1 uA). Four times the width gives it about four times the current and a quarter of that
 * noise power. The NMOS are 3/4 as wide as the PMOS, which puts VCM back within 2 mV of the narrow string.
 XMVT nv1 ENB VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; gate
-XMV1 nv2 nv2 nv1 nv1 sg13_hv_pmos w=2u l=8u as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; own well, W/L ratio to the NMOS sets VCM, 160 nA for low noise
+XMV1 nv2 nv2 nv1 nv1 sg13_hv_pmos w=2u l=8u as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; own well, W/L ratio to the NMOS sets VCM, about 140 nA for low noise
 XMV2 vref vref nv2 nv2 sg13_hv_pmos w=2u l=8u as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; own well
 XMV3 vref vref nv3 VSS sg13_hv_nmos w=1.5u l=10u as=0.72p ad=0.72p ps=3.96u pd=3.96u
 XMV4 nv3 nv3 nv4 VSS sg13_hv_nmos w=1.5u l=10u as=0.72p ad=0.72p ps=3.96u pd=3.96u
