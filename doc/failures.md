@@ -466,3 +466,22 @@ buffer is on transistors and passes that state at a supply too low for logic. Th
 within the first clocks, and no output current flows. The bench prints READY's largest value while VDDD
 is absent (ready_absent_max_v) and holds no row on it: READY has no meaning while the logic supply is below
 its range.
+
+## Capacitor return to VCM moved Q
+
+The noise bench at 1 uA (`signoff sim signoff/ammof.toml noise --corner tt`) gave 0.35 nA/sqrt(Hz) at f0
+referred to IPD at the Q = 3 code, and VCM's reference string and error amplifier made 58 % of the output
+noise power at f0. C1 and C2 return to VSS while both OTAs compare their node against VCM, so VCM noise
+enters as a current sC vn into each node. With every C1 and C2 plate returned to VCM the density fell to
+0.23 nA/sqrt(Hz), but the capacitors' signal currents then flow into VCM, whose impedance at f0 is about that
+of its 12 pF MIM, and VCM carried a large share of the node swing. The band-pass Q rose by 1 to 2 % at the
+50 kHz code, 2 to 3 % at 100 kHz and 4 to 5 % at 200 kHz (ac bench at tt), so the three 200 kHz Q-centre rows
+missed. A 24 pF MIM on VCM halved the rise at 200 kHz but not at 100 kHz, and q_centre_3_200k still read 3.17
+against 3.15. C2 alone on VCM gave 0.27 nA/sqrt(Hz) and lowered Q at the Q = 3 code by 9 % at 100 kHz and 17 %
+at 200 kHz. With the bank on VCM, nothing loaded VCM on wake, and the buffer's pull-up overshot by about
+80 mV, which the 0.3 uA sink took 4 us to remove (vcm_settle 4.65 us at tt, against 2.2 us).
+
+Fix: the capacitors stay on VSS. The VCM reference string is four times wider and carries about four times
+the current, which brings the density to 0.30 nA/sqrt(Hz) at tt. The 0.25 nA/sqrt(Hz) goal is still missed.
+A twice-larger error amplifier on top gave 0.27 nA/sqrt(Hz) at tt, but its loop overshoot at slow reached
+19.9 % of the step against 20 %, so it was not kept.
