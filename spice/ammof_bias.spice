@@ -70,13 +70,14 @@ XMNOFF VBNC ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.9
 * Two PMOS over two NMOS diodes: the supply and the thresholds pull the midpoint in opposite directions,
 * which holds it within 1.48 to 1.71 V from slow to fast.
 * The string's own noise reached the band-pass output through both OTAs' VCM inputs (41 % of the output
-* noise at f0, Q = 3, 1 uA). Four times the width gives it about four times the current and a quarter of that
-* noise power. The NMOS are 3/4 as wide as the PMOS, which puts VCM back within 2 mV of the narrow string.
+* noise at f0, Q = 3, 1 uA). Each device is four 0.5 um fingers, so the string carries four times the current
+* (about 170 nA at tt, 23 nA at slow, 520 nA at fast) for a quarter of that noise power, and VCM stays where the single
+* fingers put it.
 XMVT nv1 ENB VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; gate
-XMV1 nv2 nv2 nv1 nv1 sg13_hv_pmos w=2u l=8u as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; own well, W/L ratio to the NMOS sets VCM, about 140 nA for low noise
-XMV2 vref vref nv2 nv2 sg13_hv_pmos w=2u l=8u as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; own well
-XMV3 vref vref nv3 VSS sg13_hv_nmos w=1.5u l=10u as=0.72p ad=0.72p ps=3.96u pd=3.96u
-XMV4 nv3 nv3 nv4 VSS sg13_hv_nmos w=1.5u l=10u as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XMV1 nv2 nv2 nv1 nv1 sg13_hv_pmos w=2u l=8u ng=4 as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; own well, W/L ratio to the NMOS sets VCM
+XMV2 vref vref nv2 nv2 sg13_hv_pmos w=2u l=8u ng=4 as=0.96p ad=0.96p ps=4.96u pd=4.96u  ; own well
+XMV3 vref vref nv3 VSS sg13_hv_nmos w=2u l=10u ng=4 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMV4 nv3 nv3 nv4 VSS sg13_hv_nmos w=2u l=10u ng=4 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMVB nv4 EN VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; gate
 XMVROFF vref ENB VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u  ; off pull-down
 CVREF vref VSS 5f
