@@ -481,7 +481,11 @@ against 3.15. C2 alone on VCM gave 0.27 nA/sqrt(Hz) and lowered Q at the Q = 3 c
 at 200 kHz. With the bank on VCM, nothing loaded VCM on wake, and the buffer's pull-up overshot by about
 80 mV, which the 0.3 uA sink took 4 us to remove (vcm_settle 4.65 us at tt, against 2.2 us).
 
-Fix: the capacitors stay on VSS. The VCM reference string is four times wider and carries about four times
-the current, which brings the density to 0.30 nA/sqrt(Hz) at tt. The 0.25 nA/sqrt(Hz) goal is still missed.
-A twice-larger error amplifier on top gave 0.27 nA/sqrt(Hz) at tt, but its loop overshoot at slow reached
-19.9 % of the step against 20 %, so it was not kept.
+Fix: the capacitors stay on VSS, and the VCM reference string carries four times its current, each device
+being four fingers of the old width, so VCM keeps its level at every corner. The 0.25 nA/sqrt(Hz) goal is
+still missed: 0.29, 0.34 and 0.28 nA/sqrt(Hz) at tt, slow and fast. The string's current spans 23 nA at slow to 520 nA at fast,
+because its four thresholds nearly fill the 3.0 V supply at slow, so at slow its noise still dominates. A
+twice-larger error amplifier on top gave 0.27 nA/sqrt(Hz) at tt, but its overshoot at slow reached 19.9 % of
+the step against 20 %, and one 1.5 times larger gave only 0.28 nA/sqrt(Hz), so neither was kept. A quiet
+VCM at every corner needs a reference whose current does not depend on the supply, or a filtered reference
+with a fast start inside the 8 us of BIAS.
