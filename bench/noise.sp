@@ -57,12 +57,12 @@ foreach qcode 0707 1 3
   set ic = "$&in_f0"
 
   * NOISE OVER THE BAND
-  * 201 linear points, trapezoid rule on the power density.
-  noise v(nbp) ipdc lin 201 $flo $fhi
+  * 51 linear points, trapezoid rule on the power density.
+  noise v(nbp) ipdc lin 51 $flo $fhi
   setplot previous
   let p = onoise_spectrum^2
-  let step = ($fhi - $flo)/200
-  let out_rms = sqrt((201*mean(p) - (p[0] + p[200])/2)*step)
+  let step = ($fhi - $flo)/50
+  let out_rms = sqrt((51*mean(p) - (p[0] + p[50])/2)*step)
   let signal_rms = $hc*0.05*1u/sqrt(2)
   let snr = 20*log10(signal_rms/out_rms)
 
