@@ -523,3 +523,26 @@ bench stopped at slow and fast with "time reversal ... in Icarus Shim VPI" just 
 
 Fix: vdda_drop keeps its 10 ns step, and the other four run at 100 ns. The time reversal is a limit of the
 shim between ngspice and Icarus, and a step short enough for the supply edge avoids it.
+
+## Capacitor return to VCM moved Q
+
+The noise bench at 1 uA (`signoff sim signoff/ammof.toml noise --corner tt`) gave 0.35 nA/sqrt(Hz) at f0
+referred to IPD at the Q = 3 code, and VCM's reference string and error amplifier made 58 % of the output
+noise power at f0. C1 and C2 return to VSS while both OTAs compare their node against VCM, so VCM noise
+enters as a current sC vn into each node. With every C1 and C2 plate returned to VCM the density fell to
+0.23 nA/sqrt(Hz), but the capacitors' signal currents then flow into VCM, whose impedance at f0 is about that
+of its 12 pF MIM, and VCM carried a large share of the node swing. The band-pass Q rose by 1 to 2 % at the
+50 kHz code, 2 to 3 % at 100 kHz and 4 to 5 % at 200 kHz (ac bench at tt), so the three 200 kHz Q-centre rows
+missed. A 24 pF MIM on VCM halved the rise at 200 kHz but not at 100 kHz, and q_centre_3_200k still read 3.17
+against 3.15. C2 alone on VCM gave 0.27 nA/sqrt(Hz) and lowered Q at the Q = 3 code by 9 % at 100 kHz and 17 %
+at 200 kHz. With the bank on VCM, nothing loaded VCM on wake, and the buffer's pull-up overshot by about
+80 mV, which the 0.3 uA sink took 4 us to remove (vcm_settle 4.65 us at tt, against 2.2 us).
+
+Fix: the capacitors stay on VSS, and the VCM reference string carries four times its current, each device
+being four fingers of the old width, so VCM keeps its level at every corner. The 0.25 nA/sqrt(Hz) goal is
+still missed: 0.29, 0.34 and 0.28 nA/sqrt(Hz) at tt, slow and fast. The string's current spans 23 nA at slow to 520 nA at fast,
+because its four thresholds nearly fill the 3.0 V supply at slow, so at slow its noise still dominates. A
+twice-larger error amplifier on top gave 0.27 nA/sqrt(Hz) at tt, but its overshoot at slow reached 19.9 % of
+the step against 20 %, and one 1.5 times larger gave only 0.28 nA/sqrt(Hz), so neither was kept. A quiet
+VCM at every corner needs a reference whose current does not depend on the supply, or a filtered reference
+with a fast start inside the 8 us of BIAS.
