@@ -86,12 +86,17 @@ def ringdown(folder):
     return figures
 
 
-def wake(folder):
+def wake(folder, outputs=("lp", "bp")):
     data = read(Path(folder) / "wake.txt")
     time = column(data, "time")
     vddd = logged(folder, "vddd_v")
     ready = ready_time(time, column(data, "v(ready)"), vddd / 2)
-    return wake_figures(data, logged(folder, "pilot_hz"), logged(folder, "release_s"), ready)
+    return wake_figures(data, logged(folder, "pilot_hz"), logged(folder, "release_s"), ready, outputs)
+
+
+def wake_offset(folder):
+    """Wake-up with an offset at X. Its low-pass pin can be cut off, so only the band-pass pin is read."""
+    return wake(folder, ("bp",))
 
 
 def rewake(folder):
@@ -128,7 +133,7 @@ def rewake(folder):
             + wake_figures(data, logged(folder, "pilot_hz"), release, new_ready))
 
 
-def wake_figures(data, pilot, release, ready):
+def wake_figures(data, pilot, release, ready, outputs=("lp", "bp")):
     time = column(data, "time")
     bp = column(data, "i(vibp)")
     lp = column(data, "i(vilp)")
@@ -141,7 +146,7 @@ def wake_figures(data, pilot, release, ready):
     early = (time >= release) & (time <= ready)
     if not np.any(early):
         raise MeasurementError("no samples between release and READY")
-    outputs = np.maximum(np.abs(bp[early]), np.abs(lp[early]))
+    early_current = np.maximum(np.abs(bp[early]), np.abs(lp[early]))
     margin = ready - release + 1 / pilot + READY_SLACK_S - settle
 
     # ringing left at READY
@@ -155,7 +160,7 @@ def wake_figures(data, pilot, release, ready):
     filter_settle -= 0.5 / pilot
 
     figures = [("t_wake_us", settle * 1e6), ("t_ready_us", (ready - release) * 1e6),
-               ("iout_early_na", float(np.max(outputs)) * 1e9), ("ready_margin_us", margin * 1e6),
+               ("iout_early_na", float(np.max(early_current)) * 1e9), ("ready_margin_us", margin * 1e6),
                ("ring_pct", ringing), ("filter_settle_us", filter_settle * 1e6),
                ("settle_slack_us", (ready - release - filter_settle) * 1e6)]
 
@@ -165,6 +170,8 @@ def wake_figures(data, pilot, release, ready):
         raise MeasurementError("fewer than four pilot periods after READY")
     start = time[-1] - periods / pilot
     for name, output in (("lp", lp), ("bp", bp)):
+        if name not in outputs:
+            continue
         final = signals.settled_waveform(time, output, pilot, start, periods)
         figures.append((f"{name}_on_us", signals.turn_on_time(time, output, final, ready) * 1e6))
         figures.append((f"{name}_glitch_na", signals.glitch(time, output, final, ready, GLITCH_WINDOW_S) * 1e9))
@@ -286,7 +293,8 @@ def pilot(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "rewake": rewake, "func": func,
+BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "wake_offset": wake_offset,
+           "rewake": rewake, "func": func,
            "transfer": transfer, "pilot": pilot}
 
 
