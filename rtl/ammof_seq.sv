@@ -16,6 +16,7 @@ module ammof_seq (
 );
 
     localparam int BIAS_CLOCKS = 8;
+    localparam int EARLY_FROM  = 3;   // BIAS count from which the integrators may run
     localparam int SUPPLY_SYNC = 3;
     localparam int COUNT_BITS  = 7;
 
@@ -149,6 +150,20 @@ module ammof_seq (
         end
     end
 
+    // EARLY RELEASE
+    // The integrators leave reset during BIAS, once VCM is up, so that the held codes start settling before
+    // SETTLE. A code that changes after that puts them back in reset until SETTLE, so every code settles
+    // from reset for at least its N_S clocks.
+    logic code_moving, code_moved;
+
+    assign code_moving = (state == BIAS) && (count >= COUNT_BITS'(EARLY_FROM))
+                         && ((f0_sync == f0_last && f0_sync != f0_code) || (q_sync == q_last && q_sync != q_code));
+
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset)            code_moved <= 1'b0;
+        else if (code_moving) code_moved <= 1'b1;
+    end
+
     // OUTPUTS
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
@@ -158,7 +173,8 @@ module ammof_seq (
             ready   <= 1'b0;
         end else begin
             bias_en <= (state != OFF) || !pd_sync[1];
-            rst_int <= (state == OFF) || (state == BIAS);
+            rst_int <= (state == OFF)
+                       || (state == BIAS && (count < COUNT_BITS'(EARLY_FROM) || code_moving || code_moved));
             out_en  <= (state == RUN);
             ready   <= (state == RUN);
         end

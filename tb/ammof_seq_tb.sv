@@ -8,11 +8,14 @@ module ammof_seq_tb;
 
     // SEQUENCE TIMING AT THE OUTPUTS
     // Clock edges counted from the first one that sees PD low after the supply reset has ended, which is
-    // three edges after supply_ok rose. bias_en rises after the two synchroniser stages, rst_int falls after
+    // three edges after supply_ok rose. bias_en rises after the two synchroniser stages, SETTLE starts after
     // the eight bias clocks and the output register, and READY follows the settle length of the held codes.
     // The codes come from two equal synchronised samples, so the code registers compare the samples of
     // edges e-3 and e-2 at every edge e of the window.
+    // The integrators already run from EARLY_EDGE unless a held code changes from that edge on, which holds
+    // them in reset until RELEASE_EDGE.
     localparam integer BIAS_ON_EDGE    = 3;
+    localparam integer EARLY_EDGE      = 7;
     localparam integer RELEASE_EDGE    = 12;
     localparam integer CODE_FIRST_EDGE = 4;
     localparam integer CODE_LAST_EDGE  = 11;
@@ -58,6 +61,7 @@ module ammof_seq_tb;
     logic [1:0] q_samples  [0:HISTORY-1];
     logic [1:0] f0_held = 2'b00;
     logic [1:0] q_held  = 2'b00;
+    logic       late_code = 1'b0;   // a held code changed at or after EARLY_EDGE
 
     // Settle clocks of the wake runs, 50, 100 and 200 kHz by Q = 0.707, 1 and 3
     function automatic integer settle_clocks(input logic [1:0] f0_code, input logic [1:0] q_code);
@@ -82,9 +86,10 @@ module ammof_seq_tb;
     task automatic model_clear;
         integer index;
         begin
-            edges   = 0;
-            f0_held = 2'b00;
-            q_held  = 2'b00;
+            edges     = 0;
+            f0_held   = 2'b00;
+            q_held    = 2'b00;
+            late_code = 1'b0;
             for (index = 0; index < HISTORY; index = index + 1) begin
                 f0_samples[index] = 2'b00;
                 q_samples[index]  = 2'b00;
@@ -109,6 +114,10 @@ module ammof_seq_tb;
                 q_samples[edges]  = q;
             end
             if (edges >= CODE_FIRST_EDGE && edges <= CODE_LAST_EDGE) begin
+                if (edges >= EARLY_EDGE
+                        && ((f0_samples[edges - 3] == f0_samples[edges - 2] && f0_samples[edges - 2] != f0_held)
+                            || (q_samples[edges - 3] == q_samples[edges - 2] && q_samples[edges - 2] != q_held)))
+                    late_code = 1'b1;
                 if (f0_samples[edges - 3] == f0_samples[edges - 2]) f0_held = f0_samples[edges - 2];
                 if (q_samples[edges - 3] == q_samples[edges - 2])   q_held  = q_samples[edges - 2];
             end
@@ -117,7 +126,7 @@ module ammof_seq_tb;
     end
 
     wire expect_bias_en = !pd && edges >= BIAS_ON_EDGE;
-    wire expect_rst_int = pd || edges < RELEASE_EDGE;
+    wire expect_rst_int = pd || edges < EARLY_EDGE || (late_code && edges < RELEASE_EDGE);
     wire expect_ready   = !pd && edges >= RELEASE_EDGE + settle_clocks(f0_held, q_held);
 
     // Four capacitor units at 50 kHz, two at 100 kHz, one at 200 kHz
