@@ -30,7 +30,7 @@ module ammof_seq (
     localparam int SETTLE_50K_Q3     = 68;
     localparam int SETTLE_100K_Q0707 = 14;
     localparam int SETTLE_100K_Q1    = 17;
-    localparam int SETTLE_100K_Q3    = 42;
+    localparam int SETTLE_100K_Q3    = 56;
     localparam int SETTLE_200K_Q0707 = 9;
     localparam int SETTLE_200K_Q1    = 11;
     localparam int SETTLE_200K_Q3    = 19;

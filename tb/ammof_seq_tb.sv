@@ -75,7 +75,7 @@ module ammof_seq_tb;
                 2: settle_clocks = 68;
                 3: settle_clocks = 14;
                 4: settle_clocks = 17;
-                5: settle_clocks = 42;
+                5: settle_clocks = 56;
                 6: settle_clocks = 9;
                 7: settle_clocks = 11;
                 default: settle_clocks = 19;
