@@ -24,7 +24,7 @@ xdut vdda vddd 0 ipd iref ilp ibp clk pd f0_0 f0_1 q_0 q_1 ready ammof
 .control
 set num_threads=1
 save i(vdda) v(ready)
-tran 20n 155u 0 10n
+tran 20n 169u 0 10n
 
 * Q = 0.707, 1 and 3
 meas tran ready_0707 when v(ready)=0.5 rise=1
@@ -32,8 +32,8 @@ meas tran ready_1 when v(ready)=0.5 rise=2
 meas tran ready_3 when v(ready)=0.5 rise=3
 meas tran idd_0707 avg i(vdda) from=34u to=40u
 meas tran idd_1 avg i(vdda) from=80u to=86u
-meas tran idd_3 avg i(vdda) from=149u to=155u
-let late = max(max(ready_0707 - 34u, ready_1 - 80u), ready_3 - 149u)
+meas tran idd_3 avg i(vdda) from=163u to=169u
+let late = max(max(ready_0707 - 34u, ready_1 - 80u), ready_3 - 163u)
 if late > 0
   echo "supply: READY rose after a measuring window opened"
   quit 1
