@@ -1,6 +1,8 @@
 Ammof wake-up at the Q = 1 code, 10 uA with a 20 % pilot at 100 kHz
 .param ipd_dc=10u pil_amp=2u fpil=100k pil_start=0 pil_stop=1
 .param pd_fall=5u pd_rise=1 f0_0=1 f0_1=0 q_0=1 q_1=0
+.param max_step=50n   $ 10 ns moves only the pin current before READY and the glitch, by about 1 nA
+.csparam max_step={max_step}
 .include $ROOT/bench/fixture.inc
 .include $ROOT/spice/ammof.spice
 .include $ROOT/spice/ammof_analog.spice
@@ -13,7 +15,7 @@ set wr_vecnames
 echo "pilot_hz = 100000"
 echo "release_s = 5e-6"
 save i(vibp) i(vilp) v(ready) v(vddd) v(xdut.xanalog.n1) v(xdut.xanalog.vcm)
-tran 20n 90u 0 10n
+tran 20n 90u 0 $&max_step
 meas tran vddd_v find v(vddd) at=1u
 wrdata wake.txt i(vibp) i(vilp) v(ready) v(xdut.xanalog.n1) v(xdut.xanalog.vcm)
 .endc
