@@ -466,3 +466,31 @@ buffer is on transistors and passes that state at a supply too low for logic. Th
 within the first clocks, and no output current flows. The bench prints READY's largest value while VDDD
 is absent (ready_absent_max_v) and holds no row on it: READY has no meaning while the logic supply is below
 its range.
+
+## Settle table sized without the mismatch offset
+
+The settle table was set from wake runs at 10 uA with no mismatch. There the step that the integrators take
+after their release comes from the photocurrent's DC share at X (200 nA). At 1 uA that share is 20 nA, while
+the 3-sigma offset referred to X is 196 nA at the Q = 1 code and 306 nA at the Q = 3 code. With a bench
+current of that size at X, the 100 kHz, Q = 3 code missed its READY margin by 1.0 and 1.5 us at tt (the two
+signs), and node 1's envelope came within 5 % 61.5 to 70.5 us after PD fell at tt, slow and fast, against
+READY at 53.5 us (wake_offset bench, `signoff sim`, 10 ns steps, on the table of 7dfcf38 with the early
+release below). The Q = 1 code met its margin at every corner, with node 1 settled 26.5 to 30 us after PD
+fell and READY at 28.5 us.
+
+Fix: the integrators leave reset five clocks before SETTLE, during BIAS, once VCM is up, and the 100 kHz,
+Q = 3 entry went from 42 to 56 clocks. The Q = 1 wake-up keeps its 39 us.
+
+## Capacitor units switched while the integrators ran
+
+A faster settle was tried first. The integrators left reset during BIAS on units 1, 3 and 4 at K = 1, a
+well-damped setting that reaches its DC point in a few microseconds. At the start of SETTLE, units were
+added and dropped so that charge sharing with the parked units (at VCM) scaled node 2 to the DC point of the
+code's K (3/4 of the K = 1 value for Q = 1, 1/4 for Q = 3). It made the Q = 3 wake-up slower, not faster.
+Dropping units 3 and 4 took node 2 from 27 to 18 mV against VCM in one clock and kicked VCM by 8 mV (tt,
+Q = 1, +196 nA at X). While a shifter's pair of outputs crosses, the CMOS switch of a unit and its parking
+NMOS are both on, so node 2 discharges into VCM through them. The capacitor bank was not made for switching
+while the integrators run.
+
+Fix: the attempt was dropped. The codes, and so the units and K, change only while the integrators are in
+reset; a code taken after the early release puts them back in reset until SETTLE.

@@ -4,8 +4,8 @@ The sequencer (rtl/ammof_seq.sv) runs on the logic supply from the 1 MHz clock a
 standard cells by Yosys (build/seq/ammof_seq.v). It has two asynchronous resets, PD from the host and
 supply_ok from the macro's supply monitors. While PD is high the bias is off, the integrators are held in
 reset, the outputs are off and READY is low. After PD falls, two flip-flops synchronise it, the bias turns
-on, the integrators are released after the bias phase, and READY rises once the settle length of the held
-codes has passed.
+on, the integrators are released four clocks later while the bias phase still runs, and READY rises once the
+settle length of the held codes has passed after the bias phase.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -33,14 +33,22 @@ from the first edge that sees PD low after any supply reset has been released.
 | Phase | Edges | bias_en | rst_int | out_en, READY |
 |---|---|---|---|---|
 | OFF | 1 and 2, PD in the synchroniser | 0 | 1 | 0 |
-| BIAS | 3 to 11 | 1 | 1 | 0 |
+| BIAS | 3 to 6 | 1 | 1 | 0 |
+| BIAS, early release | 7 to 11 | 1 | 0 | 0 |
 | SETTLE | 12 to 11 + N_S | 1 | 0 | 0 |
 | RUN | from 12 + N_S | 1 | 0 | 1 |
 
 The phase register holds BIAS for eight clocks. bias_en is set one clock ahead of it, so the bias runs for
-nine clock periods before rst_int falls. N_S comes from the settle length table in the RTL, which was set
-from the wake runs. READY therefore rises 40 clocks after PD falls at the 50 kHz, Q = 0.707 code and 21
-clocks after it at the 200 kHz, Q = 0.707 code.
+four clock periods before rst_int falls, which is longer than VCM needs to settle (1.5 to 3.8 us in the bias
+bench). The integrators then run for five clocks of BIAS at the held codes before SETTLE starts. With steady
+codes these are the final codes, because the first equal pair is taken at edge 4. N_S comes from the settle
+length table in the RTL, which was set from the wake runs. READY therefore rises 40 clocks after PD falls at
+the 50 kHz, Q = 0.707 code and 21 clocks after it at the 200 kHz, Q = 0.707 code.
+
+The early release gives the integrators five clocks more to reach the DC point that the input and the
+mismatch offsets set. At 1 uA the 3-sigma offset at X is ten times the photocurrent's share at X, so the step
+that the integrators take after their release is set by the offset, not by the signal. The wake_offset
+bench holds this case at the 100 kHz, Q = 1 and Q = 3 codes.
 
 ## Codes
 
@@ -49,6 +57,11 @@ samples of edges e-3 and e-2 and take them when they are equal. A code must ther
 consecutive edges among edges 1 to 9, and the last such pair wins. With no equal pair the codes keep their
 reset value 00. From SETTLE on the codes are frozen until the next power-down or supply reset, so the gain
 never steps while READY is high.
+
+A code register that takes a new value at edge 7 or later, when the integrators already run, puts them back in
+reset at the same edge and keeps them there until SETTLE (rst_int falls at edge 12, as without the early
+release). A late code change therefore never shortens the settling from reset below N_S clocks, and the
+capacitor units and K are switched while the integrators are in reset only.
 
 | F0 code | f0 | cap_b1 | cap_b2 |
 |---|---|---|---|
@@ -79,7 +92,8 @@ first stage metastable, and the two stages behind it resolve it, so the release 
 ## Testbench
 
 The testbench (tb/ammof_seq_tb.sv) holds a model of the sequence written as a count of clock edges since PD
-fell, with the sampled codes kept in a short history. The model starts counting only once three edges have
+fell, with the sampled codes kept in a short history. The model flags a held code that changes at edge 7 or
+later and then expects rst_int high until edge 12. The model starts counting only once three edges have
 passed since supply_ok rose. It shares no code with the RTL. All eight outputs are compared with the model
 once every clock period, 750 ns after the rising edge, and at the same rate while the clock is stopped.
 They are also compared 1 ns after every PD rise and every supply_ok fall, which checks that both resets act
@@ -94,7 +108,7 @@ selects with those of the new code, apart from the model.
 | PD glitches of 1, 5 and 50 ns at the same edges | the reset acts on a pulse of any width |
 | A 2 ns low glitch on PD while powered down | nothing starts |
 | Codes changed several times while PD is high | the last code is taken |
-| Codes changed at each edge from 1 to 12 | a lasting change, a one-clock glitch through code 11, and a 5 ns glitch between edges |
+| Codes changed at each edge from 1 to 12 | a lasting change, a one-clock glitch through code 11, and a 5 ns glitch between edges; a change taken from edge 7 on holds the integrators in reset until edge 12 |
 | Codes toggling every clock through BIAS | no pair of equal samples, so the reset code stays |
 | Codes changed in SETTLE and in RUN | the codes hold until the next power-down and are taken after it |
 | Clock stopped before PD falls | READY stays low for 300 us, and the sequence completes once the clock runs |
