@@ -1,7 +1,7 @@
 Ammof wake-up at the Q = 3 code and the 50 kHz code, 10 uA with a 20 % pilot at 50 kHz
 .param ipd_dc=10u pil_amp=2u fpil=50k pil_start=0 pil_stop=1
 .param pd_fall=5u pd_rise=1 f0_0=0 f0_1=0 q_0=0 q_1=1
-.param max_step=50n   $ 10 ns moves only the pin current before READY and the glitch, by about 1 nA
+.param max_step=10n   $ with 50 ns the fast corner stops on a too-small time step when the bias turns on
 .csparam max_step={max_step}
 .include $ROOT/bench/fixture.inc
 .include $ROOT/spice/ammof.spice
