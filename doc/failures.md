@@ -474,9 +474,9 @@ after their release comes from the photocurrent's DC share at X (200 nA). At 1 u
 the 3-sigma offset referred to X is 196 nA at the Q = 1 code and 306 nA at the Q = 3 code. With a bench
 current of that size at X, the 100 kHz, Q = 3 code missed its READY margin by 1.0 and 1.5 us at tt (the two
 signs), and node 1's envelope came within 5 % 61.5 to 70.5 us after PD fell at tt, slow and fast, against
-READY at 53.5 us (wake_offset bench, `signoff sim`, 10 ns steps, on the table of 7dfcf38 with the early
-release below). The Q = 1 code met its margin at every corner, with node 1 settled 26.5 to 30 us after PD
-fell and READY at 28.5 us.
+READY at 53.5 us (wake_offset bench, `signoff sim` at f60b345, which has the early release below and the
+old table). The Q = 1 code met its margin at every corner, with node 1 settled 26 to 30 us after PD fell and
+READY at 28.5 us.
 
 Fix: the integrators leave reset five clocks before SETTLE, during BIAS, once VCM is up, and the 100 kHz,
 Q = 3 entry went from 42 to 56 clocks. The Q = 1 wake-up keeps its 39 us.

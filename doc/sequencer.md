@@ -146,9 +146,8 @@ stays unknown, so the bench fails there.
 
 These figures are from `signoff sim signoff/ammof.toml seq_tb --corner tt --out /tmp/seq/tb2` at 9eeef43,
 on the RTL and on the mapped netlist in Icarus. The planted fault, READY raised at the start of SETTLE,
-gives 9,126 failures (scripts/seq_tb.sh on a patched copy at d6047c6, which holds the same RTL and
-testbench). Before the bench was entered we also checked that it fails on these changes to a copy of the
-RTL:
+gives 9,380 failures (scripts/seq_tb.sh on a patched copy at fbccb75). Before the bench was entered we also
+checked that it fails on these changes to a copy of the RTL:
 
 - READY raised during SETTLE
 - one clock less of settle at the 100 kHz, Q = 1 code
@@ -158,6 +157,10 @@ RTL:
 - bias_en without its early term
 - PD passed through one synchroniser stage instead of two
 - F0 code 11 decoded apart from 10 at Q = 1
+
+The early release was checked the same way on the RTL at f60b345, where the testbench gave 22 mismatches
+with a code taken after the release left running without the hold to SETTLE, and 1,568 with every code
+taken during BIAS counted as late, which keeps the integrators in reset until SETTLE as before.
 
 The supply reset was checked the same way, with both simulations run on the RTL copy at d6047c6. The
 testbench's mismatches are given first and the reset test's unknown outputs second.
