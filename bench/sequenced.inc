@@ -1,6 +1,8 @@
 * CLOCK AND LOGIC INPUTS
-* 50 Ohm sources with 2 ns edges.
-vclk clks 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
+* 50 Ohm sources with 2 ns edges. clock_pulses = 0 runs the clock to the end. A deck that sets it after this
+* file stops the clock after that many pulses.
+.param clock_pulses=0
+vclk clks 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u {clock_pulses})
 rclk clks clk 50
 vpd pds 0 pwl(0 {vddd} {pd_fall} {vddd} {pd_fall+2n} 0 {pd_rise} 0 {pd_rise+2n} {vddd})
 rpd pds pd 50

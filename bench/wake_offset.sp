@@ -20,6 +20,10 @@ Ammof wake-up at 1 uA with a 3-sigma offset current at X, 100 kHz code, Q = 1 or
 .include $ROOT/spice/ammof_analog.spice
 .include $ROOT/bench/sequenced.inc
 
+* The clock stops 3 us after READY, and the sequencer holds RUN without it. Its edges would take most of the
+* time steps after READY, and the band-pass envelope does not depend on them.
+.param clock_pulses={q_nominal > 2 ? 76 : 37}
+
 * OFFSET AT X
 iofs 0 xdut.xanalog.x dc {ioffset}
 
