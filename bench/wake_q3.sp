@@ -1,12 +1,16 @@
 Ammof wake-up at the Q = 3 code, 10 uA with a 20 % pilot at 100 kHz
 .param ipd_dc=10u pil_amp=2u fpil=100k pil_start=0 pil_stop=1
 .param pd_fall=5u pd_rise=1 f0_0=1 f0_1=0 q_0=0 q_1=1
-.param max_step=50n   $ 10 ns moves only the pin current before READY and the glitch, by about 1 nA
+.param max_step=50n   $ 10 ns reads the same wake, READY and ring figures, 0.24 nA less before READY, 15 nA less glitch
 .csparam max_step={max_step}
 .include $ROOT/bench/fixture.inc
 .include $ROOT/spice/ammof.spice
 .include $ROOT/spice/ammof_analog.spice
 .include $ROOT/bench/sequenced.inc
+
+* The clock stops 3 us after READY, and the sequencer holds RUN without it. Its edges would take most of the
+* time steps after READY.
+.param clock_pulses=76
 
 .control
 set num_threads=1

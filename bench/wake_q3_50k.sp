@@ -8,6 +8,10 @@ Ammof wake-up at the Q = 3 code and the 50 kHz code, 10 uA with a 20 % pilot at 
 .include $ROOT/spice/ammof_analog.spice
 .include $ROOT/bench/sequenced.inc
 
+* The clock stops 3 us after READY, and the sequencer holds RUN without it. Its edges would take most of the
+* time steps after READY.
+.param clock_pulses=88
+
 .control
 set num_threads=1
 set wr_singlescale
