@@ -141,10 +141,10 @@ stays unknown, so the bench fails there.
 
 | Figure | Value | Checks |
 |---|---|---|
-| seq_tb.failures | 0 | 125,639 on the RTL and 125,639 on the mapped netlist |
+| seq_tb.failures | 0 | 125,863 on the RTL and 125,863 on the mapped netlist |
 | seq_tb.x_after_reset | 0 | 6,512 |
 
-These figures are from `signoff sim signoff/ammof.toml seq_tb --corner tt --out /tmp/seq/tb2` at 9eeef43,
+These figures are from `signoff sim signoff/ammof.toml seq_tb --out build/runs/seq_tb` at ec0f29b,
 on the RTL and on the mapped netlist in Icarus. The planted fault, READY raised at the start of SETTLE,
 gives 9,380 failures (scripts/seq_tb.sh on a patched copy at fbccb75). Before the bench was entered we also
 checked that it fails on these changes to a copy of the RTL:
@@ -210,16 +210,16 @@ the fill has no decap cells. The flow's `make lvs` fails as installed and is not
 
 | Figure | Slow | Fast | Printed |
 |---|---|---|---|
-| flow.setup_slack_ns | 797.704 | 798.477 | 797.704 |
-| flow.hold_slack_ns | 0.268 | 0.114 | 0.114 |
-| flow.recovery_slack_ns | 997.652 | 998.473 | 997.652 |
-| flow.removal_slack_ns | 0.673 | 0.267 | 0.267 |
+| flow.setup_slack_ns | 797.676 | 798.465 | 797.676 |
+| flow.hold_slack_ns | 0.264 | 0.113 | 0.113 |
+| flow.recovery_slack_ns | 997.682 | 998.484 | 997.682 |
+| flow.removal_slack_ns | 0.638 | 0.255 | 0.255 |
 | flow.route_violations | | | 0 |
 
-These figures are from `signoff sim signoff/ammof.toml flow --corner tt --out /tmp/seq/flow2` on the routed
-and extracted block at 9eeef43. Recovery and removal were checked on 30 reset pins at each corner, and the
-3 pins of the supply synchroniser were left untimed. The block has 188 instances after the clock tree on a
-core of 9,027 um2 at 34 % utilisation. The stock flow took 132 s. The output delay sets the setup slack.
+These figures are from `signoff sim signoff/ammof.toml flow --out build/runs/flow` on the routed and
+extracted block at ec0f29b. Recovery and removal were checked on 31 reset pins at each corner, and the
+3 pins of the supply synchroniser were left untimed. The block has 203 instances after the clock tree on a
+core of 9,344 um2 at 35 % utilisation. The stock flow took 102 s. The output delay sets the setup slack.
 The worst hold path is the first synchroniser stage of Q, a flip-flop output straight into the next
 flip-flop, and needs no buffer. The worst removal path runs from the last supply_sync stage through one
 reset gate to the second Q synchroniser stage.
