@@ -220,6 +220,5 @@ These figures are from `signoff sim signoff/ammof.toml flow --out build/runs/flo
 extracted block at ec0f29b. Recovery and removal were checked on 31 reset pins at each corner, and the
 3 pins of the supply synchroniser were left untimed. The block has 203 instances after the clock tree on a
 core of 9,344 um2 at 35 % utilisation. The stock flow took 102 s. The output delay sets the setup slack.
-The worst hold path is the first synchroniser stage of Q, a flip-flop output straight into the next
-flip-flop, and needs no buffer. The worst removal path runs from the last supply_sync stage through one
-reset gate to the second Q synchroniser stage.
+The worst hold path is a flip-flop output straight into the next flip-flop, and needs no buffer. The worst
+removal path starts at the last supply_sync stage.
