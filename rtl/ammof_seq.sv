@@ -16,6 +16,7 @@ module ammof_seq (
 );
 
     localparam int BIAS_CLOCKS = 8;
+    localparam int EARLY_FROM  = 3;   // BIAS count from which the integrators may run
     localparam int SUPPLY_SYNC = 3;
     localparam int COUNT_BITS  = 7;
 
@@ -24,12 +25,14 @@ module ammof_seq (
     // band-pass envelope on node 1 is within 5 % at READY at the slowest corner, plus 10 % and at least two.
     // Slow is the slowest corner except at the 100 kHz Q = 1 and Q = 3 codes, where f0 lies closer to the pilot
     // at tt and fast and the envelope builds up longer. The wake benches print settle_slack_us, so a retune shows there first.
+    // The 100 kHz, Q = 3 entry is set instead by the READY margin of the wake_offset bench (1 uA, a 3-sigma
+    // offset at X). There node 1's envelope is within 5 % up to 70.5 us after PD falls (slow), 3 us after READY.
     localparam int SETTLE_50K_Q0707  = 28;
     localparam int SETTLE_50K_Q1     = 36;
     localparam int SETTLE_50K_Q3     = 68;
     localparam int SETTLE_100K_Q0707 = 14;
     localparam int SETTLE_100K_Q1    = 17;
-    localparam int SETTLE_100K_Q3    = 42;
+    localparam int SETTLE_100K_Q3    = 56;
     localparam int SETTLE_200K_Q0707 = 9;
     localparam int SETTLE_200K_Q1    = 11;
     localparam int SETTLE_200K_Q3    = 19;
@@ -149,6 +152,20 @@ module ammof_seq (
         end
     end
 
+    // EARLY RELEASE
+    // The integrators leave reset during BIAS, once VCM is up, so that the held codes start settling before
+    // SETTLE. A code that changes after that puts them back in reset until SETTLE, so every code settles
+    // from reset for at least its N_S clocks.
+    logic code_moving, code_moved;
+
+    assign code_moving = (state == BIAS) && (count >= COUNT_BITS'(EARLY_FROM))
+                         && ((f0_sync == f0_last && f0_sync != f0_code) || (q_sync == q_last && q_sync != q_code));
+
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset)            code_moved <= 1'b0;
+        else if (code_moving) code_moved <= 1'b1;
+    end
+
     // OUTPUTS
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
@@ -158,7 +175,8 @@ module ammof_seq (
             ready   <= 1'b0;
         end else begin
             bias_en <= (state != OFF) || !pd_sync[1];
-            rst_int <= (state == OFF) || (state == BIAS);
+            rst_int <= (state == OFF)
+                       || (state == BIAS && (count < COUNT_BITS'(EARLY_FROM) || code_moving || code_moved));
             out_en  <= (state == RUN);
             ready   <= (state == RUN);
         end
