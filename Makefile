@@ -10,7 +10,7 @@ CORNER   ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv seq seq-tb flow layout layout-plot model test pytest signoff demo sim crossings plots clean
-.PHONY: model-thd model-selectivity model-lpstep curves pilot-sweep codes trim-samples row-table
+.PHONY: model-thd model-selectivity model-lpstep curves pilot-sweep codes trim-samples settle-offset row-table
 
 all: seq layout model
 
@@ -161,6 +161,21 @@ trim-samples: venv all
 	$(PYTHON) scripts/datasheet_tables.py trim --trim $(SHEET_RUNS)/trim/spec/trim_steady --corners slow,fast \
 	    --command "make trim-samples ($(TRIM_RUN))" > $(SHEET_RUNS)/trim_samples.md
 	mv $(SHEET_RUNS)/trim_samples.md doc/trim_samples.md
+
+# The wake_offset bench on the codes that CI does not run, at a 10 ns step because the 100 ns of its CI runs
+# stopped once at the photodiode node on the 50 kHz code.
+OFFSET_SIM    := signoff sim signoff/ammof.toml wake_offset --corner $(SHEET_CORNERS) --at max_step=10n -j 4
+OFFSET_RUN_50  := $(OFFSET_SIM) --at f0_khz=50 --at q_nominal=0.707,1,3 --at sign=-1,1 --out $(SHEET_RUNS)/offset_50
+OFFSET_RUN_200 := $(OFFSET_SIM) --at f0_khz=200 --at q_nominal=3 --at sign=-1,1 --out $(SHEET_RUNS)/offset_200
+
+settle-offset: venv all
+	status=0; $(OFFSET_RUN_50) || status=$$?; $(OFFSET_RUN_200) || status=$$?; \
+	$(PYTHON) scripts/datasheet_tables.py settle --offset $(SHEET_RUNS)/offset_50/spec/wake_offset \
+	    $(SHEET_RUNS)/offset_200/spec/wake_offset --cases 50:0.707,50:1,50:3,200:3 --corners $(SHEET_CORNERS) \
+	    --command "make settle-offset ($(OFFSET_RUN_50); $(OFFSET_RUN_200))" > $(SHEET_RUNS)/settle_offset.md \
+	    || exit 1; \
+	mv $(SHEET_RUNS)/settle_offset.md doc/settle_offset.md; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ Ammof wake-up at the Q = 3 code and the 50 kHz code, 10 uA with a 20 % pilot at 
 
 * The clock stops 3 us after READY, and the sequencer holds RUN without it. Its edges would take most of the
 * time steps after READY.
-.param clock_pulses=88
+.param clock_pulses=132
 
 .control
 set num_threads=1
@@ -19,7 +19,7 @@ set wr_vecnames
 echo "pilot_hz = 50000"
 echo "release_s = 5e-6"
 save i(vibp) i(vilp) v(ready) v(vddd) v(xdut.xanalog.n1) v(xdut.xanalog.vcm)
-tran 20n 190u 0 $&max_step
+tran 20n 234u 0 $&max_step
 meas tran vddd_v find v(vddd) at=1u
 wrdata wake.txt i(vibp) i(vilp) v(ready) v(xdut.xanalog.n1) v(xdut.xanalog.vcm)
 .endc

@@ -25,17 +25,18 @@ module ammof_seq (
     // band-pass envelope on node 1 is within 5 % at READY at the slowest corner, plus 10 % and at least two.
     // Slow is the slowest corner except at the 100 kHz Q = 1 and Q = 3 codes, where f0 lies closer to the pilot
     // at tt and fast and the envelope builds up longer. The wake benches print settle_slack_us, so a retune shows there first.
-    // The 100 kHz, Q = 3 entry is set instead by the READY margin of the wake_offset bench (1 uA, a 3-sigma
-    // offset at X). There node 1's envelope is within 5 % up to 70.5 us after PD falls (slow), 3 us after READY.
+    // The Q = 3 entries and the 50 kHz, Q = 1 entry are set instead by the READY margin of the wake_offset
+    // bench (1 uA, a 3-sigma offset at X), whose step outlasts the 10 uA wake. At 100 kHz node 1's envelope is
+    // within 5 % up to 70.5 us after PD falls (slow), 3 us after READY.
     localparam int SETTLE_50K_Q0707  = 28;
-    localparam int SETTLE_50K_Q1     = 36;
-    localparam int SETTLE_50K_Q3     = 68;
+    localparam int SETTLE_50K_Q1     = 38;
+    localparam int SETTLE_50K_Q3     = 112;
     localparam int SETTLE_100K_Q0707 = 14;
     localparam int SETTLE_100K_Q1    = 17;
     localparam int SETTLE_100K_Q3    = 56;
     localparam int SETTLE_200K_Q0707 = 9;
     localparam int SETTLE_200K_Q1    = 11;
-    localparam int SETTLE_200K_Q3    = 19;
+    localparam int SETTLE_200K_Q3    = 28;
 
     typedef enum logic [1:0] {
         OFF,

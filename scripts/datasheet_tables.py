@@ -185,14 +185,52 @@ def trim_table(runs, corners, count, command, limit=0.3):
     return "\n".join(out) + "\n"
 
 
+OFFSET_RUN = re.compile(r"^(?P<corner>[a-z]+)_f0_khz_(?P<f0>[\d.]+)_q_nominal_(?P<q>[\d.]+)_sign_(?P<sign>-?[\d.]+)$")
+
+
+def settle_table(runs, cases, corners, command):
+    """READY margin of the wake_offset bench for each (f0 in kHz, Q) case, both signs, at every corner."""
+    found = {}
+    for root in runs:
+        for folder in sorted(Path(root).iterdir()):
+            match = OFFSET_RUN.match(folder.name)
+            if match:
+                key = (match["corner"], float(match["f0"]), float(match["q"]), float(match["sign"]))
+                found[key] = folder
+    out = ["# READY with a 3-sigma offset at 1 uA", "",
+           f"Made by `{command}` at commit {commit()}, from the wake_offset bench (whole macro with the",
+           "sequencer, every block as its schematic, the MO-CCCA core as its extracted layout) on the codes that CI",
+           "does not run. The photodiode carries 1 uA with a 20 % pilot at the code's nominal f0, and a current",
+           "source at X carries the 3-sigma offset referred to X in each sign (151, 196 and 306 nA at the Q = 0.707,",
+           "1 and 3 codes). The margin is what is left when the band-pass envelope must be within 5 % one pilot",
+           "period and 2 us after READY, the worse of the two signs. READY is counted from PD's fall.", "",
+           "| F0 code | Q code | " + " | ".join(f"{corner}: READY, margin" for corner in corners) + " |",
+           "|---|---|" + "---|" * len(corners)]
+    for f0, quality in cases:
+        cells = []
+        for corner in corners:
+            figures = []
+            for sign in (-1.0, 1.0):
+                folder = found.get((corner, float(f0), float(quality), sign))
+                if folder is None:
+                    raise SystemExit(f"settle: no run at {corner}, {f0} kHz, Q = {quality}, sign {sign:+g}")
+                figures.append(figures_of(post.wake_offset, {corner: folder})[corner])
+            margin = min(named["ready_margin_us"] for named in figures)
+            cells.append(f"{figures[0]['t_ready_us']:.1f} us, {margin:.2f} us")
+        out.append(f"| {f0} kHz | {quality} | " + " | ".join(cells) + " |")
+    return "\n".join(out) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("table", choices=["pilot", "codes", "trim"])
+    parser.add_argument("table", choices=["pilot", "codes", "trim", "settle"])
     parser.add_argument("--pilot", help="folder of the pilot bench's corner folders")
     parser.add_argument("--supply", help="folder of the supply_codes bench's corner folders")
     parser.add_argument("--transfer", help="folder of the transfer bench's corner folders")
     parser.add_argument("--trim", help="folder of the trim_steady bench's sample folders")
     parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--offset", nargs="+", help="folders of the wake_offset bench's runs")
+    parser.add_argument("--cases", help="f0:Q pairs, for example 50:0.707,200:3")
     parser.add_argument("--corners", default="tt,slow,fast")
     parser.add_argument("--command", required=True, help="the command that made the runs")
     args = parser.parse_args()
@@ -201,6 +239,11 @@ def main():
         if not args.pilot:
             parser.error("pilot needs --pilot")
         sys.stdout.write(pilot_table(args.pilot, corners, args.command))
+    elif args.table == "settle":
+        if not (args.offset and args.cases):
+            parser.error("settle needs --offset and --cases")
+        cases = [tuple(case.split(":")) for case in args.cases.split(",")]
+        sys.stdout.write(settle_table(args.offset, cases, corners, args.command))
     elif args.table == "trim":
         if not args.trim:
             parser.error("trim needs --trim")

@@ -71,14 +71,14 @@ module ammof_seq_tb;
             damping = q_code[1] ? 2 : q_code[0];
             case (speed * 3 + damping)
                 0: settle_clocks = 28;
-                1: settle_clocks = 36;
-                2: settle_clocks = 68;
+                1: settle_clocks = 38;
+                2: settle_clocks = 112;
                 3: settle_clocks = 14;
                 4: settle_clocks = 17;
                 5: settle_clocks = 56;
                 6: settle_clocks = 9;
                 7: settle_clocks = 11;
-                default: settle_clocks = 19;
+                default: settle_clocks = 28;
             endcase
         end
     endfunction

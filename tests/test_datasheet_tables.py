@@ -81,3 +81,24 @@ def test_trim_table_with_a_sample_missing_fails(tmp_path, monkeypatch):
     trim_sample(tmp_path / "fast_sample_1", 0.2, 0.2)
     with pytest.raises(SystemExit):
         datasheet_tables.trim_table(tmp_path, ["fast"], 2, "make trim-samples")
+
+
+@pytest.mark.parametrize("margins", [(1.5, -2.0), (-2.0, 1.5)])
+def test_settle_table_takes_the_worse_sign(tmp_path, monkeypatch, margins):
+    monkeypatch.setattr(datasheet_tables, "commit", lambda: "abc1234")
+    by_sign = dict(zip(("-1.0", "1.0"), margins))
+    for sign in by_sign:
+        (tmp_path / f"slow_f0_khz_50.0_q_nominal_3.0_sign_{sign}").mkdir()
+    monkeypatch.setattr(datasheet_tables.post, "wake_offset", lambda folder: [
+        ("t_ready_us", 123.5), ("ready_margin_us", by_sign[Path(folder).name.rsplit("_", 1)[1]])])
+    table = datasheet_tables.settle_table([tmp_path], [("50", "3")], ["slow"], "make settle-offset")
+    assert "| 50 kHz | 3 | 123.5 us, -2.00 us |" in table
+
+
+def test_settle_table_with_a_sign_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet_tables, "commit", lambda: "abc1234")
+    (tmp_path / "slow_f0_khz_50.0_q_nominal_3.0_sign_1.0").mkdir()
+    monkeypatch.setattr(datasheet_tables.post, "wake_offset", lambda folder: [("t_ready_us", 1.0),
+                                                                              ("ready_margin_us", 1.0)])
+    with pytest.raises(SystemExit):
+        datasheet_tables.settle_table([tmp_path], [("50", "3")], ["slow"], "make settle-offset")

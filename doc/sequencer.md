@@ -48,7 +48,10 @@ the 50 kHz, Q = 0.707 code and 21 clocks after it at the 200 kHz, Q = 0.707 code
 The early release gives the integrators five clocks more to reach the DC point that the input and the
 mismatch offsets set. At 1 uA the 3-sigma offset at X is ten times the photocurrent's share at X, so the step
 that the integrators take after their release is set by the offset, not by the signal. The wake_offset
-bench holds this case at the 100 kHz, Q = 1 and Q = 3 codes.
+bench holds this case at the 100 kHz, Q = 1 and Q = 3 codes in CI. The same bench was run outside CI at the
+50 and 200 kHz codes (Q = 0.707, 1 and 3 at 50 kHz, Q = 3 at 200 kHz), and its READY margin set the 50 kHz,
+Q = 1 and Q = 3 entries (38 and 112 clocks) and the 200 kHz, Q = 3 entry (28 clocks); the other entries held
+there as they were.
 
 ## Codes
 
