@@ -131,8 +131,10 @@ curves: venv all
 	$(SHEET_SIM) transfer --corner tt --out $(SHEET_RUNS)/curves_transfer
 	$(SHEET_SIM) wake --corner tt --out $(SHEET_RUNS)/curves_wake
 	$(SHEET_SIM) ac --corner tt --out $(SHEET_RUNS)/curves_ac
+	$(SHEET_SIM) pilot_ipd --corner tt --out $(SHEET_RUNS)/curves_pilot_ipd
 	$(PYTHON) scripts/plot_curves.py --transfer $(SHEET_RUNS)/curves_transfer/spec/transfer/tt \
-	    --wake $(SHEET_RUNS)/curves_wake/spec/wake/tt --out doc
+	    --wake $(SHEET_RUNS)/curves_wake/spec/wake/tt --pilot-ipd $(SHEET_RUNS)/curves_pilot_ipd/spec/pilot_ipd/tt \
+	    --out doc
 	$(PYTHON) scripts/plot_response.py $(SHEET_RUNS)/curves_ac/spec/ac/tt doc/bp_response.png
 
 PILOT_RUN := $(SHEET_SIM) pilot --corner $(SHEET_CORNERS) -j 2 --out $(SHEET_RUNS)/pilot

@@ -271,6 +271,22 @@ def transfer(folder):
     return figures
 
 
+def pilot_ipd(folder):
+    """Q = 3 on every f0 code: band-pass gain at the f0 found at 10 uA, at each average, over its 10 uA value."""
+    figures = []
+    for f0_code in F0_CODES:
+        def response(current):
+            data = read(Path(folder) / f"bp_f{f0_code}_i{current}.txt")
+            return column(data, "frequency"), column(data, "i(vibp)")
+
+        f0, _ = signals.bandpass_f0_q(*response(10))
+        reference = gain_at(*response(10), f0)
+        figures.append((f"f0_khz_{f0_code}", f0 / 1e3))
+        for current in TRANSFER_CURRENTS_UA:
+            figures.append((f"gain_ratio_{current}ua_{f0_code}", gain_at(*response(current), f0) / reference))
+    return figures
+
+
 def pilot(folder):
     """Band-pass pilot gain at 1 uA on every code, by transient and small signal, against 10 uA.
 
@@ -304,7 +320,8 @@ def pilot(folder):
 
 
 BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "wake_offset": wake_offset,
-           "rewake": rewake, "func": func, "steady": steady, "transfer": transfer, "pilot": pilot}
+           "rewake": rewake, "func": func, "steady": steady, "transfer": transfer, "pilot": pilot,
+           "pilot_ipd": pilot_ipd}
 
 
 def main(argv):

@@ -72,16 +72,37 @@ def wake(folder, output, source):
     figure.savefig(output)
 
 
+def pilot_ipd(folder, output, source):
+    figures = dict(post.pilot_ipd(folder))
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    currents = np.array(post.TRANSFER_CURRENTS_UA, dtype=float)
+    for f0_code, style in zip(post.F0_CODES, ("-", "--", ":")):
+        ratios = [figures[f"gain_ratio_{current}ua_{f0_code}"] for current in post.TRANSFER_CURRENTS_UA]
+        axis.plot(currents, ratios, style, marker="o", markersize=3,
+                  label=f"{f0_code} kHz code, f0 {figures[f'f0_khz_{f0_code}']:.1f} kHz")
+    axis.axhspan(0.9, 1.1, color="0.9", zorder=0)
+    axis.set_xlim(0, 20.5)
+    axis.set_xlabel("IPD average (uA)")
+    axis.set_ylabel("gain at f0 over its 10 uA value")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(f"Band-pass gain at f0, Q = 3, 10 pF photodiode, tt\n{source}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--transfer", required=True, help="run folder of the transfer bench")
     parser.add_argument("--wake", required=True, help="run folder of the wake bench")
+    parser.add_argument("--pilot-ipd", required=True, help="run folder of the pilot_ipd bench")
     parser.add_argument("--source", default="schematic with the extracted MO-CCCA core")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     try:
         transfer(args.transfer, Path(args.out) / "transfer.png", args.source)
         wake(args.wake, Path(args.out) / "wake.png", args.source)
+        pilot_ipd(args.pilot_ipd, Path(args.out) / "pilot_ipd.png", args.source)
     except post.MeasurementError as error:
         sys.exit(f"plot_curves: {error}")
 

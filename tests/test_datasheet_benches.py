@@ -133,3 +133,25 @@ def test_gain_outside_sweep_fails():
     frequency = np.logspace(4, 6, 50)
     with pytest.raises(MeasurementError):
         post.gain_at(frequency, biquad(frequency, 1e5, 1, 0.2), 2e6)
+
+
+def pilot_ipd_folder(folder, low_gain=0.2):
+    for f0_code, f0 in (("50", 50e3), ("100", 100e3), ("200", 200e3)):
+        for current in post.TRANSFER_CURRENTS_UA:
+            gain = low_gain if current == 1 else 0.2
+            write_ac(folder / f"bp_f{f0_code}_i{current}.txt", f0, 3.0, gain)
+
+
+def test_pilot_ipd_known_answer(tmp_path):
+    pilot_ipd_folder(tmp_path, low_gain=0.1)
+    figures = dict(post.pilot_ipd(tmp_path))
+    assert figures["f0_khz_200"] == pytest.approx(200, rel=2e-3)
+    assert figures["gain_ratio_1ua_200"] == pytest.approx(0.5, rel=2e-3)
+    assert figures["gain_ratio_20ua_50"] == pytest.approx(1.0, rel=2e-3)
+
+
+def test_pilot_ipd_missing_current_fails(tmp_path):
+    pilot_ipd_folder(tmp_path)
+    (tmp_path / "bp_f100_i7.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.pilot_ipd(tmp_path)
