@@ -289,8 +289,7 @@ Review of the built macro
 -------------------------
 
 The macro at its first complete state was read netlist by netlist by one independent reader, who ran short
-checks at tt on the schematic. Cases B2 to B5 belong to the low-current end of the operating envelope and
-are not fixed yet; the plan's fix is given for each, and no row of the project covers them so far.
+checks at tt on the schematic. Cases B2 to B5 belong to the low-current end of the operating envelope.
 
 .. list-table::
    :header-rows: 1
@@ -318,9 +317,12 @@ are not fixed yet; the plan's fix is given for each, and no row of the project c
      - At 1 uA, Q = 3, 100 kHz, a 1-sigma node offset steps the integrators at release, and the pilot
        envelope settles after READY.
      - serious
-     - Not fixed yet. Plan: check the settle table at 1 uA with the 3-sigma offset at X in both signs, at
-       Q = 1 and Q = 3.
-     - none yet
+     - The integrators leave reset four clocks into BIAS, so they settle during the rest of it, and the
+       Q = 3 entries and the 50 kHz, Q = 1 entry of the settle table are set from wake-ups at 1 uA with
+       the 3-sigma offset at X in each sign (100 kHz, Q = 3: 56 clocks; 50 kHz, Q = 1 and 3: 38 and 112;
+       200 kHz, Q = 3: 28). The wake at Q = 1 stays 39 us.
+     - wake_offset bench (rows ready_margin_offset_q1, ready_margin_offset_q3, stretch wake_offset_q1);
+       make settle-offset on the 50 and 200 kHz codes
    * - B3
      - The LP offset sigma (468 nA) is close to the 1 uA pedestal, so a few parts in a hundred clip at
        low photocurrent.
@@ -334,8 +336,11 @@ are not fixed yet; the plan's fix is given for each, and no row of the project c
      - No bench measures noise; at 1 uA a 20 % pilot has about 5 dB SNR in the band-pass bandwidth at
        Q = 3, and VCM gives most of the noise.
      - serious
-     - Not fixed yet. Plan: a noise bench and row per Q code at 1 uA, and a quieter VCM.
-     - none yet
+     - A .noise bench on the analog top at 1 uA on every Q code, and a VCM reference string at four times
+       its current. The referred density at Q = 3 falls from 0.35 to about 0.29 nA/sqrt(Hz) at tt and
+       misses its 0.25 goal (pending). Returning C1 and C2 to VCM met the goal but moved Q at the 200 kHz
+       code, because the capacitors' currents then swing VCM.
+     - noise bench (stretch rows noise_in_q3, noise_snr_0707, noise_snr_1, noise_snr_3)
    * - B5
      - At 1 uA on a 10 pF photodiode the 200 kHz, Q = 3 pilot gain is 0.76 to 0.83 of its 10 uA value.
      - moderate
