@@ -185,7 +185,8 @@ def trim_table(runs, corners, count, command, limit=0.3):
     return "\n".join(out) + "\n"
 
 
-OFFSET_RUN = re.compile(r"^(?P<corner>[a-z]+)_f0_khz_(?P<f0>[\d.]+)_q_nominal_(?P<q>[\d.]+)_sign_(?P<sign>-?[\d.]+)$")
+OFFSET_RUN = re.compile(r"^(?P<corner>[a-z]+)_f0_khz_(?P<f0>[\d.]+)(?:_max_step_\w+?)?_q_nominal_(?P<q>[\d.]+)"
+                        r"_sign_(?P<sign>-?[\d.]+)$")
 
 
 def settle_table(runs, cases, corners, command):

@@ -88,7 +88,7 @@ def test_settle_table_takes_the_worse_sign(tmp_path, monkeypatch, margins):
     monkeypatch.setattr(datasheet_tables, "commit", lambda: "abc1234")
     by_sign = dict(zip(("-1.0", "1.0"), margins))
     for sign in by_sign:
-        (tmp_path / f"slow_f0_khz_50.0_q_nominal_3.0_sign_{sign}").mkdir()
+        (tmp_path / f"slow_f0_khz_50.0_max_step_10n_q_nominal_3.0_sign_{sign}").mkdir()
     monkeypatch.setattr(datasheet_tables.post, "wake_offset", lambda folder: [
         ("t_ready_us", 123.5), ("ready_margin_us", by_sign[Path(folder).name.rsplit("_", 1)[1]])])
     table = datasheet_tables.settle_table([tmp_path], [("50", "3")], ["slow"], "make settle-offset")
