@@ -169,12 +169,15 @@ trim-samples: venv all
 OFFSET_SIM    := signoff sim signoff/ammof.toml wake_offset --corner $(SHEET_CORNERS) --at max_step=10n -j 4
 OFFSET_RUN_50  := $(OFFSET_SIM) --at f0_khz=50 --at q_nominal=0.707,1,3 --at sign=-1,1 --out $(SHEET_RUNS)/offset_50
 OFFSET_RUN_200 := $(OFFSET_SIM) --at f0_khz=200 --at q_nominal=3 --at sign=-1,1 --out $(SHEET_RUNS)/offset_200
+OFFSET_RUN_0707 := $(OFFSET_SIM) --at f0_khz=100,200 --at q_nominal=0.707 --at sign=-1,1 --out $(SHEET_RUNS)/offset_0707
 
 settle-offset: venv all
-	status=0; $(OFFSET_RUN_50) || status=$$?; $(OFFSET_RUN_200) || status=$$?; \
+	status=0; $(OFFSET_RUN_50) || status=$$?; $(OFFSET_RUN_200) || status=$$?; $(OFFSET_RUN_0707) || status=$$?; \
 	$(PYTHON) scripts/datasheet_tables.py settle --offset $(SHEET_RUNS)/offset_50/spec/wake_offset \
-	    $(SHEET_RUNS)/offset_200/spec/wake_offset --cases 50:0.707,50:1,50:3,200:3 --corners $(SHEET_CORNERS) \
-	    --command "make settle-offset ($(OFFSET_RUN_50); $(OFFSET_RUN_200))" > $(SHEET_RUNS)/settle_offset.md \
+	    $(SHEET_RUNS)/offset_200/spec/wake_offset $(SHEET_RUNS)/offset_0707/spec/wake_offset \
+	    --cases 50:0.707,50:1,50:3,100:0.707,200:0.707,200:3 --corners $(SHEET_CORNERS) \
+	    --command "make settle-offset ($(OFFSET_RUN_50); $(OFFSET_RUN_200); $(OFFSET_RUN_0707))" \
+	    > $(SHEET_RUNS)/settle_offset.md \
 	    || exit 1; \
 	mv $(SHEET_RUNS)/settle_offset.md doc/settle_offset.md; \
 	exit $$status
