@@ -14,18 +14,17 @@ transistors. The runs are:
 
 | Run | Command | Commit | Corners |
 |---|---|---|---|
-| CI run | `.ci/run` (`make test`, `signoff run` on every configuration) on a clean clone | 390dae1 | tt, slow, fast |
-| codes run | `make codes` | 13f7773 | tt, slow, fast |
-| pilot run | `make pilot-sweep` | 13f7773 | tt, slow, fast |
-| curves run | `make curves` | 13f7773 | tt |
+| CI run | `.ci/run` (`make test`, `signoff run` on every configuration) on a clean clone | @CI@ | tt, slow, fast |
+| codes run | `make codes` | @CODES@ | tt, slow, fast |
+| pilot run | `make pilot-sweep` | f9d21cb | tt, slow, fast |
+| curves run | `make curves` | f9d21cb | tt |
+| trim run | `make trim-samples` | 908ccc0 | slow, fast, 30 samples each |
+| settle run | `make settle-offset` | f38986e | tt, slow, fast |
+| crossings run | `make crossings` | f230fbe | the five crossings |
 
-Five changes lie between 13f7773 and 390dae1 in the circuits and their simulation. The simulator gives every
-node 100 TOhm to ground, so the powered-down benches find their operating point directly; one of the six IB
-units of the MO-CCCA's input follower is 1.5 % narrower, which moves the low-pass offset by K times 15 nA;
-the bias's long VBPC device is two in series; the supply monitor and the level shifters' forcing devices were
-added (15 nA more while awake); and the drawn core has dummies at the row ends of its 1:3 copies. The codes,
-pilot and curves runs have not been made again. Their low-pass offsets and currents are superseded by the CI
-run's, and their other figures are not expected to move, but that has not been checked by a run. The corners
+The records were made on the same circuits as the CI run. Between their commits and the CI run's only the
+largest time step and the integration method of the wake_q3_50k bench, the records' own scripts and the
+documents changed. The corners
 are those of the specification: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 0 C, wcs passives) and fast
 (ff, 3.6 V, 1.32 V, 70 C, bcs passives).
 
@@ -38,9 +37,9 @@ The pin voltages in power-down come from the pdown bench of the CI run.
 | VDDA | supply | 3.0 to 3.6 V | analog supply |
 | VDDD | supply | 1.08 to 1.32 V | logic supply of the sequencer and the level-shifter inputs |
 | VSS | supply | 0 V | ground |
-| IPD | input | current in, pin near 0.7 to 0.85 V | photodiode anode, 1 to 20 uA average plus pilot; the cathode goes to the host's own supply |
+| IPD | input | current in, pin near 1.5 to 1.8 V | photodiode anode, 1 to 20 uA average plus pilot; the cathode goes to the host's own supply |
 | IREF | input | 1 uA in, pin near 0.64 to 0.79 V | bias reference from the host's own supply; always takes its current, also in power-down |
-| ILP | output | sinks current, 1.0 V to VDDA | low-pass output, 1 uA + K x IPD/5 at DC |
+| ILP | output | sinks current, 1.0 V to VDDA | low-pass output, 3 uA + K x IPD/5 at DC |
 | IBP | output | sinks current, 1.0 V to VDDA | band-pass output, 2 uA + IPD/5 x H_BP(f), gain +1 at f0 at every Q code |
 | CLK | input | VDDD | 1 MHz clock |
 | PD | input | VDDD | power-down, active high, asynchronous |
@@ -102,26 +101,52 @@ the outputs and their offsets are off and READY is low. The host holds PD high w
 | Phase | Clocks | What happens |
 |---|---|---|
 | synchronise | 2 to 3 | PD release passes two flip-flops |
-| BIAS | 8 | bias and VCM settle, integrators held in reset, codes sampled |
-| SETTLE | 9 to 68, by code | integrators released, filter settles, outputs still off |
+| BIAS | 8 | bias and VCM settle and codes are sampled; the integrators are released after the first 4 clocks |
+| SETTLE | 9 to 112, by code | filter settles, outputs still off |
 | RUN | | outputs and offsets on, READY high |
 
 SETTLE comes from a table of the codes in the sequencer. Each entry lets the band-pass envelope come within
-5 % of its final value before READY at every corner, with 10 % and at least two clocks to spare. READY rises
+5 % of its final value before READY at every corner, with 10 % and at least two clocks to spare, at 10 uA.
+The Q = 3 entries and the 50 kHz, Q = 1 entry are longer, because at 1 uA a 3-sigma mismatch offset at X
+steps the integrators by about ten times the photocurrent's share when they are released (see READY with a
+mismatch offset below). A code taken late in BIAS holds the integrators in reset until SETTLE, so every code
+gets its whole SETTLE from reset. READY rises
 8 + SETTLE + 3.5 clocks after PD falls when PD falls half a clock before a clock edge, and up to half a clock
 earlier or later otherwise. The simulated times are from the supply_codes bench of the codes run (whole macro
 with the sequencer, PD falling half a clock before an edge, READY crossing 0.5 V).
 
 | F0 code | Q = 0.707 | Q = 1 | Q = 3 |
 |---|---|---|---|
-| 00 (50 kHz) | 28 clocks, 39.5 us | 36 clocks, 47.5 us | 68 clocks, 79.5 us |
-| 01 (100 kHz) | 14 clocks, 25.5 us | 17 clocks, 28.5 us | 42 clocks, 53.5 us |
-| 10, 11 (200 kHz) | 9 clocks, 20.5 us | 11 clocks, 22.5 us | 19 clocks, 30.5 us |
+| 00 (50 kHz) | 28 clocks, 39.5 us | 38 clocks, 49.5 us | 112 clocks, 123.5 us |
+| 01 (100 kHz) | 14 clocks, 25.5 us | 17 clocks, 28.5 us | 56 clocks, 67.5 us |
+| 10, 11 (200 kHz) | 9 clocks, 20.5 us | 11 clocks, 22.5 us | 28 clocks, 39.5 us |
 
 Each cell gives SETTLE and the READY time after PD falls. The simulated READY times agree with these within
 4 ns on every code at tt, slow and fast.
 
 Without a clock READY never rises.
+
+### READY with a mismatch offset
+
+At release the integrators step to a DC point that carries the node offsets of the part. At 1 uA the
+3-sigma offset, referred to X, is 151, 196 and 306 nA at the Q = 0.707, 1 and 3 codes (from the LP offset's
+sigma over 30 samples, 504, 461 and 241 nA at the pin, divided by 10 K), about ten times the photocurrent's
+20 nA share at X. The integrators are therefore released four clocks into BIAS, and the longer entries of
+the table above let that step die out before READY.
+
+The wake_offset bench (whole macro with the sequencer, 1 uA with a 20 % pilot, a current source at X in each
+sign) holds the Q = 1 and Q = 3 codes of the 100 kHz code in CI: the envelope is within 5 % one pilot period
+and 2 us after READY with 1.50 us to spare at tt, slow and fast, and the wake at Q = 1 takes 39 us. The record
+READY with a 3-sigma offset at 1 uA (settle run, at a 10 ns step) holds the other codes: every Q code of the
+50 kHz code, the Q = 0.707 code of the 100 kHz code, and the Q = 0.707 and Q = 3 codes of the 200 kHz code. The margin is 1.50 to 2.00 us in
+every case, with READY 39.5, 49.5 and 123.5 us after PD falls on the 50 kHz code, 25.5 us on the 100 kHz,
+Q = 0.707 code and 20.5 and 39.5 us on the 200 kHz, Q = 0.707 and Q = 3 codes. The 200 kHz, Q = 1 entry was
+run once at slow (11 clocks, margin 1.50 us with the offset in either sign, before the deck took gear
+integration) and is not in the record.
+
+With these offsets the LP pin stays inside its one-quadrant range at 1 uA: at the Q = 1 code it reads 1.74 and
+4.55 uA for the two signs, against 3.14 uA on the nominal part (wake_offset runs of the CI run at tt, mean
+of the last samples).
 
 ## Supply sequencing
 
@@ -195,6 +220,13 @@ moment while VDDD came back through about 0.55 V.
 The VDDD-absent latch is set by a copy of the bias of about 15 nA, so it draws nothing in power-down and
 15 nA from VDDA while awake (included in the active currents above).
 
+The table above predates the regulated front, the 3 uA pedestal and the early integrator release. In the CI
+run the rows that cover it read: turn-off after VDDD is lost 4.77, 4.47 and 5.15 us, VDDA current 20 us
+after the loss 37.9, 34.4 and 49.6 nA, outputs then at most 0.17 nA, new READY 28.5, 28.5 and 27.5 us after a
+VDDD dip and 28.5 us after a VDDA drop at every corner, outputs before it at most 1.27 nA, envelope margin
+1.50 us. The vddd_dip, vddd_loss, func and trim benches step at 100 ns at most, and vdda_drop at 10 ns
+(Ammof design failures, "Co-simulation stopped at a VDDA edge with a 100 ns step").
+
 ## Supply current
 
 Active VDDA current with READY high, 10 uA with a 10 % pilot, mean over 6 us, from the supply_codes bench of
@@ -220,26 +252,28 @@ From the CI run, 100 kHz code, IPD = 10 uA unless stated, schematic with the ext
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band-pass f0 over the Q codes, 50 kHz code | 50.0 to 50.3 kHz | 47.0 to 47.3 kHz | 51.9 to 52.2 kHz |
-| Band-pass f0 over the Q codes, 100 kHz code | 99.3 to 99.6 kHz | 93.5 to 93.7 kHz | 102.9 to 103.2 kHz |
-| Band-pass f0 over the Q codes, 200 kHz code | 195.4 to 196.6 kHz | 184.2 to 185.3 kHz | 202.0 to 203.6 kHz |
-| Q at codes 00, 01, 10 | 0.710, 1.002, 3.015 | 0.705, 0.995, 2.937 | 0.715, 1.009, 3.084 |
-| Q from the ring-down's decay after a burst at f0, codes 00, 01, 10 | 0.705, 0.998, 3.027 | 0.701, 0.993, 2.952 | 0.709, 1.005, 3.118 |
-| Q over 30 mismatch samples at codes 00, 01, 10 | 0.648 to 0.783, 0.912 to 1.099, 2.766 to 3.268 | | |
-| Band-pass THD, Q = 3, 20 % pilot at f0 | 0.43 % | 0.38 % | 0.49 % |
-| Ring-down 60 us after the pilot stops, Q = 3 | 0.35 % | 0.48 % | 0.38 % |
-| Band-pass and low-pass gain error after READY, Q = 0.707 | 1.6 % | 1.6 % | 3.2 % |
-| Same at 20 uA with IREF trimmed to 0.8 uA | | 6.6 % | 2.9 % |
+| Band-pass f0 over the Q codes, 50 kHz code | 50.1 to 50.3 kHz | 47.1 to 47.3 kHz | 52.0 to 52.2 kHz |
+| Band-pass f0 over the Q codes, 100 kHz code | 99.5 to 99.6 kHz | 93.6 to 93.7 kHz | 103.2 to 103.2 kHz |
+| Band-pass f0 over the Q codes, 200 kHz code | 195.5 to 197.5 kHz | 184.2 to 186.1 kHz | 202.1 to 204.7 kHz |
+| Q at codes 00, 01, 10 | 0.708, 1.000, 3.015 | 0.703, 0.994, 2.936 | 0.713, 1.008, 3.084 |
+| Q from the ring-down's decay after a burst at f0, codes 00, 01, 10 | 0.706, 0.999, 3.027 | 0.701, 0.993, 2.952 | 0.710, 1.007, 3.119 |
+| Q over 30 mismatch samples at codes 00, 01, 10 | 0.657 to 0.777, 0.933 to 1.095, 2.802 to 3.307 | | |
+| Band-pass THD, Q = 3, 20 % pilot at f0 | 0.44 % | 0.38 % | 0.51 % |
+| Ring-down 60 us after the pilot stops, Q = 3 | 0.34 % | 0.48 % | 0.38 % |
+| Band-pass and low-pass gain error after READY, Q = 0.707 | 1.4 % | 1.3 % | 3.4 % |
+| Same at 20 uA with IREF trimmed to 0.8 uA | | 6.3 % | 2.5 % |
+| Band-pass gain at f0 at 1 uA over 10 uA, Q = 3, 10 pF photodiode, 50, 100, 200 kHz codes | 1.016, 1.015, 0.993 | 1.010, 1.008, 0.994 | 1.028, 1.033, 0.991 |
 | Output current while powered down | below 0.001 nA | below 0.001 nA | 0.003 nA |
-| Output current from PD release until READY, largest over the wake benches | 1.25 nA | 1.42 nA | 1.33 nA |
+| Output current from PD release until READY, largest over the wake benches | @EARLY@ | | |
 | Band-pass envelope within 5 % after PD falls, Q = 1 | 39 us | 39 us | 39 us |
-| Envelope margin after READY plus a pilot period and 2 us, every wake bench | 1.50 us | 1.50 us | 1.50 us |
-| Outputs within 5 % after READY, 10 uA (LP, BP) | 0.07, 0.16 us | 0.07, 0.09 us | 0.08, 0.18 us |
-| Outputs within 5 % after READY, 1 uA, 200 kHz, Q = 0.707 (LP, BP) | 0.46, 0.16 us | 0.12, 0.12 us | 0.60, 0.20 us |
-| Largest output glitch at the READY edge | 0.6 nA | 2.9 nA | 0.6 nA |
-| IPD pin in power-down at 20 uA | 0.78 V | 0.85 V | 0.70 V |
+| Same at 1 uA with a 3-sigma offset at X, either sign | 39 us | 39 us | 39 us |
+| Envelope margin after READY plus a pilot period and 2 us, every wake bench | @MARGIN@ | | |
+| Outputs within 5 % after READY, 10 uA (LP, BP) | 0.04, 0.18 us | 0.04, 0.13 us | 0.05, 0.19 us |
+| Outputs within 5 % after READY, 1 uA, 200 kHz, Q = 0.707 (LP, BP) | 0.06, 0.20 us | 0.05, 0.11 us | 0.07, 0.19 us |
+| Largest output glitch at the READY edge | 4.5 nA | 0.8 nA | 2.8 nA |
+| IPD pin in power-down at 20 uA | 1.58 V | 1.73 V | 1.50 V |
 | IREF pin in power-down | 0.72 V | 0.79 V | 0.64 V |
-| Low-pass gain spread, sigma/mean, 30 samples, Q codes 00, 01, 10 | 0.0231, 0.0228, 0.0256 | | |
+| Low-pass gain spread, sigma/mean, 30 samples, Q codes 00, 01, 10 | 0.0261, 0.0253, 0.0284 | | |
 
 The band-pass gain at f0 is about 0.2 (-14 dB) on every code. Above 2 f0 the band-pass lies at or below an
 ideal biquad of its own f0 and Q on every code and corner (stop-band row), so the damping loop adds no second
@@ -249,8 +283,9 @@ resonance.
 
 The Verilog-A model (doc/model.md) takes its parameters from the block benches at each corner and runs over
 the 16 codes. Its largest band-pass f0 error against the transistor ac bench at the same corner is
-0.43 % at tt, 0.42 % at slow and 0.60 % at fast (model bench of the CI run, limit 5 %). Its Q lies
-up to 5.5 % above the transistors' on the 200 kHz code at Q = 0.707. Records of THD against pilot amplitude,
+0.14 % at tt, 0.07 % at slow and 0.28 % at fast (model bench of the CI run, limit 5 %). In the CI run at
+d6afaed its Q lay up to 5.5 % above the transistors' on the 200 kHz code at Q = 0.707; that comparison was
+not repeated. Records of THD against pilot amplitude,
 selectivity from 100 Hz to 100 MHz and the low-pass step from 1 to 20 uA come from the model (record Model
 records). The THD record overstates the transistors' THD (0.64 % against 0.43 % at a 20 % pilot).
 
@@ -297,76 +332,115 @@ The drawn MO-CCCA core (`make layout-plot`):
 
 ## Pilot gain at 1 uA
 
-At 1 uA the front mirror's input device has about 27 uS at most, and with the 5 pF photodiode and the
-mirror's own gate capacitance its pole comes near the 200 kHz code. The pilot gain at 1 uA is therefore given
-per code. The pilot run drives a 20 % pilot at the f0 found at 10 uA on the same code and corner, and reads
-the band-pass amplitude after seven envelope time constants (analog top, schematic with the extracted core).
-The record Pilot gain at 1 uA holds every code at every corner.
+The front holds its input with a regulated cascode: a source follower and a common-source stage with a PI
+load drive a PMOS cascode between IPD and the 150 input units, so the photodiode no longer sees 1/gm of
+those units at low current. IPD then sits at 1.5 to 1.8 V awake and in power-down, where the cascode becomes
+a diode onto the input units. The loop peaks at most 0.42 dB from 1 to 20 uA on 5 and 10 pF photodiodes
+(row front_loop_peak of the CI run) and costs 0.5 uA.
+
+The small-signal band-pass gain at f0 at 1 uA over its 10 uA value, Q = 3, with a 10 pF photodiode, from the
+pilot_ac bench of the CI run (rows pilot_1u_50, pilot_1u_100 and pilot_1u_200, each within 10 %):
 
 | F0 code | tt | slow | fast |
 |---|---|---|---|
-| 00 (50 kHz) | 0.1970 to 0.1973 (-0.6 %) | 0.1948 to 0.1968 (-0.4 to -0.5 %) | 0.1973 to 0.2001 (-0.8 to -0.9 %) |
-| 01 (100 kHz) | 0.1934 to 0.1944 (-2.7 %) | 0.1900 to 0.1934 (-2.1 %) | 0.1934 to 0.1993 (-3.5 to -3.6 %) |
-| 10, 11 (200 kHz) | 0.1816 to 0.1846 (-9.5 to -9.6 %) | 0.1778 to 0.1826 (-7.7 to -7.9 %) | 0.1799 to 0.1928 (-11.9 to -12.1 %) |
+| 00 (50 kHz) | 1.016 | 1.010 | 1.028 |
+| 01 (100 kHz) | 1.015 | 1.008 | 1.033 |
+| 10, 11 (200 kHz) | 0.993 | 0.994 | 0.991 |
 
-Each cell gives the band-pass pilot gain at 1 uA over the three Q codes, and in brackets its change against
-the small-signal gain at f0 at 10 uA on the same code.
+The record Pilot gain at 1 uA (pilot run) drives a transient 20 % pilot at 1 uA on every code on the
+fixture's 5 pF photodiode. There the gain lies within -1.0 to +1.6 % of the small-signal gain at f0
+at 10 uA on every code and corner; before the regulated input it was 8 to 12 % low on the 200 kHz code.
 
-The loss does not depend on the Q code. It comes from the input pole, so a modulation loop that runs at 1 uA
-on the 200 kHz code sees up to 12 % less pilot than at 10 uA.
+The same gain against the photodiode average, from the pilot_ipd bench of the curves run at tt (AC, Q = 3,
+10 pF photodiode):
+
+![Band-pass gain at f0 against IPD](pilot_ipd.png)
+
+## Noise
+
+At 1 uA the filter runs on 20 nA, and its own noise sets how well the pilot can be seen. The noise bench
+runs .noise on the analog top at 1 uA on the 100 kHz code (default solver, since KLU refuses .noise). The
+density is the IBP pin's at f0 divided by the gain from IPD, the integrated noise is taken between the
+-3 dB edges, and the SNR is that of a 5 % pilot (50 nA at the input) in that band. From the noise bench of
+the CI run:
+
+| Figure | Q code | tt | slow | fast |
+|---|---|---|---|---|
+| Noise at f0 referred to IPD | 00 (0.707) | 0.081 nA/sqrt(Hz) | 0.092 nA/sqrt(Hz) | 0.078 nA/sqrt(Hz) |
+| | 01 (1) | 0.113 nA/sqrt(Hz) | 0.128 nA/sqrt(Hz) | 0.108 nA/sqrt(Hz) |
+| | 10, 11 (3) | 0.281 nA/sqrt(Hz) | 0.333 nA/sqrt(Hz) | 0.264 nA/sqrt(Hz) |
+| Noise at the IBP pin, -3 dB band | 00 (0.707) | 5.6 nA rms | 6.2 nA rms | 5.6 nA rms |
+| | 01 (1) | 6.4 nA rms | 7.0 nA rms | 6.4 nA rms |
+| | 10, 11 (3) | 9.2 nA rms | 10.3 nA rms | 9.1 nA rms |
+| SNR of a 5 % pilot | 00 (0.707) | 2.1 dB | 1.1 dB | 2.3 dB |
+| | 01 (1) | 0.9 dB | 0.0 dB | 1.2 dB |
+| | 10, 11 (3) | -2.1 dB | -3.5 dB | -1.6 dB |
+
+The poly resistors make noise in .noise (each C2 series rppd gives 1.34 pA/sqrt(Hz) at the pin at Q = 3). A
+20 % pilot has 12 dB more. The pilot detector must therefore integrate over many pilot periods at 1 uA.
+The noise scales about as the square root of the photocurrent's share, so it matters at the low end only.
+The VCM reference string gave about 40 % of the noise power at Q = 3 and tt, and it now runs at four times
+its first current; the error amplifier and OTA2 give most of the rest. The goal of 0.25 nA/sqrt(Hz) at
+Q = 3 is missed (Ammof design failures, "Capacitor return to VCM moved Q").
 
 ## Limits of use
 
-- IREF moves every Gm together and so trims f0, but it also scales IB and IA of the MO-CCCA. Keep IREF
-  between 0.8 and 1.2 uA. At 0.8 uA a 20 uA input with a 20 % pilot still meets the main-function limit at
-  slow and fast (trim bench of the CI run).
-- Q varies over mismatch. In the CI run the 30 samples lie between 8.8 % below and 10.7 % above their code
-  (acq bench); in the CI run at d6afaed, whose samples were drawn over a smaller netlist, the worst lay 17 %
-  low at the Q = 0.707 code.
-- Without mismatch the low-pass offset lies within 17 nA of its 1 uA on every code and corner, but its spread
-  over mismatch is large (see Low-pass offset below). The average-power loop must not rely on the 1 uA offset of
-  an untrimmed part.
-- The low-pass output mirror uses large devices for matching. A hand estimate from its gate capacitance puts
-  its own pole between 100 and 300 kHz (not simulated on its own). This does not matter to an average-power
-  loop, but the low-pass output is not a wideband copy of the filter's low-pass response.
+- IREF moves every Gm together and so trims f0, but it also scales IB and IA of the MO-CCCA and the pedestals.
+  Keep IREF between 0.8 and 1.2 uA. At 0.8 uA a 20 uA input with a 20 % pilot meets the main-function limit at
+  slow and fast on the nominal part (trim bench of the CI run) and on every one of 30 mismatch samples at each
+  (record IREF trim over mismatch, trim run: worst gain error 0.242 at slow and 0.210 at fast, against 0.3).
+  The worst samples owe most of that to their low-pass offset, which the gain error carries.
+- Q varies over mismatch. In the CI run the 30 samples lie between 7.0 % below and 10.2 % above their code
+  (acq bench).
+- The low-pass pedestal is 3 uA, and the offset's sigma over mismatch is 440 to 450 nA at the Q = 0.707 and
+  Q = 1 codes (see Low-pass offset below). The average-power loop must not rely on the pedestal of an untrimmed
+  part, but the output stays one-quadrant down to no light on a part at six sigma.
+- The low-pass output mirror uses large devices for matching. Its own pole at 0.3 uA is 191 kHz (outmirror
+  bench, `signoff sim` at tt), and higher with the signal's share on top. This does not matter to an
+  average-power loop, but the low-pass output is not a wideband copy of the filter's low-pass response.
 - The band-pass output mirror uses small devices for speed. Its gain mismatch has not been simulated; a hand
   estimate from the unit area gives a few percent.
-- The pilot gain falls at 1 uA on the 200 kHz code, as shown above.
+- At 1 uA the pilot lies close to the filter's own noise (see Noise above).
 
 ## Low-pass offset
 
-The low-pass output carries a fixed 1 uA offset, so that it never clips at low input. Without mismatch the
-offset at the pin less its 1 uA lies between -16.5 and +12.2 nA over the three Q codes and corners, within the
-project's 20 nA on each code (lpgain bench of the CI run, table above). The MO-CCCA core's own output with no
-input grows by about 1.3 nA at the Q = 1 code, where IA is high and the output ratio full, and the IB units of
-its input follower are set 1.5 nA short to centre the three codes (Ammof design failures, "Low-pass offset at
-the Q = 1 code"). Over 30 mismatch samples at tt the sigma is 504, 461 and 241 nA at the Q = 0.707, 1 and 3
-codes (lpgain bench of the CI run), against a printed goal of 150 nA, which is missed. OTA1's mirrors give most of this spread, which is
-more than ten times the nominal offset of any code.
+The low-pass output carries a fixed 3 uA pedestal, three VBP units into the mirror's input, so that it never
+clips at low input. Without mismatch the offset at the pin less its 3 uA lies between -11.4 and +10.7 nA over
+the three Q codes and corners, within the project's 20 nA on each code (lpgain bench of the CI run). The
+MO-CCCA core's own output with no input grows by about 1.3 nA at the Q = 1 code, where IA is high and the
+output ratio full, and the IB units of its input follower are set 1.5 nA short to centre the three codes
+(Ammof design failures, "Low-pass offset at the Q = 1 code", which gives why the core is not cured yet). Over
+30 mismatch samples at tt the sigma is 440, 449 and 259 nA at the Q = 0.707, 1 and 3 codes (lpgain bench of
+the CI run), a sixth of the pedestal or less (rows lp_offset_pedestal, at most a quarter), against a printed
+goal of 150 nA, which is missed. OTA1's output mirrors give most of this spread.
 
 ## Checks not met, skipped or waived
 
 - The VDDD-absent latch draws about 15 nA from VDDA while the macro is awake, where the plan asks for no
   static current; a pull-up from leakage alone would set it too slowly (Ammof design failures, "Level
   shifters held their state after VDDD was lost"). It stands in the pending list.
-- The LP offset sigma over 30 samples (504, 461 and 241 nA at the three Q codes) misses its goal of 150 nA.
-  The rows are printed and gate nothing.
-- The pilot gain at 1 uA, the per-code current at slow and fast, the per-code LP gain and setpoint and the
-  model's THD, selectivity and step records are records of runs outside CI. No row holds them, and the codes,
-  pilot and curves runs predate the five changes named at the top.
+- The LP offset sigma over 30 samples (440, 449 and 259 nA at the three Q codes) misses its goal of 150 nA.
+  The rows are printed and gate nothing, and the pending list holds the goal.
+- The band-pass noise at f0 referred to IPD at 1 uA and Q = 3 misses its goal of 0.25 nA/sqrt(Hz) at every
+  corner (0.26 to 0.33). The row is printed and gates nothing, and the pending list holds the goal.
+- The pilot gain in a transient at 1 uA, the per-code current at slow and fast, the per-code LP gain and
+  setpoint, the trim over mismatch samples, READY with the offset on the 50 and 200 kHz codes and the
+  model's THD, selectivity and step records are records of runs outside CI. No row holds them.
+- The wake benches stop the clock 3 us after READY, and the sequencer holds RUN without it, because the
+  clock's edges took most of the time steps; the supply and function benches keep it running.
 - The sequencer runs in every bench as the Liberty functions of its mapped netlist, not as the kit's
   transistor-level cells, because those stop ngspice with "timestep too small" at clock edges (Ammof design
   failures, the section on the sequencer transient). This stands in the pending list as a limit of the tool.
 - The flow times the kit's slow and fast Liberty views, whose temperatures (125 C and -40 C) lie outside the
   specification's range, because the kit has no views at 0 C and 70 C. PD, F0 and Q are asynchronous and
   untimed; the flow checks recovery and removal of the two asynchronous resets, PD and the supply reset.
-- The model leaves out the front mirror's pole, the MO-CCCA's range and nonlinearity, the output compliance,
-  power-down and the sequencer, noise and mismatch (doc/model.md).
+- The model leaves out the front's input loop, the MO-CCCA's range and nonlinearity, the output
+  compliance, power-down and the sequencer, noise and mismatch (doc/model.md).
 - The active current row is held at tt only, as the specification states it. The codes run adds slow and
   fast for information.
-- The rows that centre Q within 5 % are held at tt only. At the crossing fast_hot_low_supply the Q = 0.707
-  and Q = 1 codes on the 200 kHz code lie outside them (0.752 and 1.071), and inside the 20 % rows (record
-  Crossings).
+- The rows that centre Q within 5 % are held at tt only. At fast the 200 kHz, Q = 3 code reads 3.33, and at
+  the crossing fast_hot_low_supply the 200 kHz codes read 0.743, 1.065 and 3.380 (record Crossings); all stay
+  inside the 20 % rows.
 - The IREF trim row is held at slow and fast only, where f0 and headroom are at their extremes.
 - Apart from the MO-CCCA core, no block is drawn, so the rows run on schematics with estimated wire loads, and
   signoff labels the macro's rows "met on the schematic".

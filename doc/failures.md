@@ -574,3 +574,16 @@ while the integrators run.
 
 Fix: the attempt was dropped. The codes, and so the units and K, change only while the integrators are in
 reset; a code taken after the early release puts them back in reset until SETTLE.
+
+## Photodiode node stopped the time step at the bias turn-on
+
+With a 100 ns largest step, the wake_offset bench stopped with "timestep too small" at the photodiode node
+about 1 us after bias_en rose, on the 200 kHz, Q = 3 codes at tt and on the 50 kHz, Q = 3 codes at tt and
+fast; wake_q3_50k did the same at fast with 50 ns. The node sits between the 5 or 10 pF junction and the
+50 Ohm series resistor, a time constant of a fraction of a nanosecond, and the trapezoidal rule rings on it
+when the front's input loop moves IPD as the bias turns on.
+
+Fix: wake_offset and wake_q3_50k integrate with gear. wake_offset then ran its twelve CI cases at 100 ns
+and wake_q3_50k at 50 ns at tt, slow and fast, with the same READY margins and wake times as at 10 ns. One
+record run (50 kHz, Q = 3, fast) still stopped at 100 ns with gear, so the records outside CI run the bench
+at 10 ns.

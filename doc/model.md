@@ -85,7 +85,7 @@ its lag as one pole fitted at f0.
 
 ## What the model leaves out
 
-- The front mirror's own pole and the pin voltage of IPD, which is fixed.
+- The front's input loop (its regulated cascode) and the pin voltage of IPD, which is fixed.
 - The MO-CCCA's range (IB against |i_x|) and its nonlinearity; K is linear.
 - The output mirrors' compliance; each pin is an ideal current sink.
 - Power-down, the integrator reset, the sequencer and READY.
