@@ -46,6 +46,8 @@ def limit_text(row):
         return f"at most {high:g}"
     if low is not None:
         return f"at least {low:g}"
+    if row.get("stretch"):
+        return "printed"
     raise SystemExit(f"row {row['name']} has no limit")
 
 

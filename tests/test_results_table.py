@@ -209,3 +209,10 @@ def test_splice_replaces_only_the_marked_text():
 def test_splice_fails_on_bad_markers(document):
     with pytest.raises(SystemExit):
         results_table.splice(document, "| a |\n")
+
+
+def test_limit_of_a_printed_stretch_row():
+    assert results_table.limit_text({"name": "snr", "stretch": True}) == "printed"
+    assert results_table.limit_text({"name": "gain", "min": 0.9, "max": 1.1}) == "0.9 to 1.1"
+    with pytest.raises(SystemExit):
+        results_table.limit_text({"name": "snr"})

@@ -27,7 +27,7 @@ The f0 code switches capacitor units. doc/datasheet.md describes the pins, codes
 ## Results
 
 The figures below come from `.ci/run` (`make test`, that is `signoff run` on every configuration) on a clean
-clone at commit @CI@, at the corners of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and
+clone at commit 3d6068b, at the corners of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and
 fast (ff, 3.6 V, 70 C). Every block ran as its hand-written schematic netlist except the MO-CCCA core, which
 ran as its drawn and extracted layout (doc/mocca_core_layout.png), and the sequencer, which ran as its mapped
 netlist's Liberty functions through d_cosim. signoff labels every row of the macro "met on the schematic",

@@ -14,7 +14,7 @@ transistors. The runs are:
 
 | Run | Command | Commit | Corners |
 |---|---|---|---|
-| CI run | `.ci/run` (`make test`, `signoff run` on every configuration) on a clean clone | @CI@ | tt, slow, fast |
+| CI run | `.ci/run` (`make test`, `signoff run` on every configuration) on a clean clone | 3d6068b | tt, slow, fast |
 | codes run | `make codes` | @CODES@ | tt, slow, fast |
 | pilot run | `make pilot-sweep` | f9d21cb | tt, slow, fast |
 | curves run | `make curves` | f9d21cb | tt |
@@ -264,10 +264,10 @@ From the CI run, 100 kHz code, IPD = 10 uA unless stated, schematic with the ext
 | Same at 20 uA with IREF trimmed to 0.8 uA | | 6.3 % | 2.5 % |
 | Band-pass gain at f0 at 1 uA over 10 uA, Q = 3, 10 pF photodiode, 50, 100, 200 kHz codes | 1.016, 1.015, 0.993 | 1.010, 1.008, 0.994 | 1.028, 1.033, 0.991 |
 | Output current while powered down | below 0.001 nA | below 0.001 nA | 0.003 nA |
-| Output current from PD release until READY, largest over the wake benches | @EARLY@ | | |
+| Output current from PD release until READY, largest over the wake benches | 1.40 nA | 1.37 nA | 1.37 nA |
 | Band-pass envelope within 5 % after PD falls, Q = 1 | 39 us | 39 us | 39 us |
 | Same at 1 uA with a 3-sigma offset at X, either sign | 39 us | 39 us | 39 us |
-| Envelope margin after READY plus a pilot period and 2 us, every wake bench | @MARGIN@ | | |
+| Envelope margin after READY plus a pilot period and 2 us, every wake bench | 1.50 us | 1.50 us | 1.50 us |
 | Outputs within 5 % after READY, 10 uA (LP, BP) | 0.04, 0.18 us | 0.04, 0.13 us | 0.05, 0.19 us |
 | Outputs within 5 % after READY, 1 uA, 200 kHz, Q = 0.707 (LP, BP) | 0.06, 0.20 us | 0.05, 0.11 us | 0.07, 0.19 us |
 | Largest output glitch at the READY edge | 4.5 nA | 0.8 nA | 2.8 nA |
@@ -451,34 +451,34 @@ Every row of the specification and of the project, with its limit, its figure at
 its run. Written by `make row-table RUN="..."` from the values of the CI run.
 
 <!-- row table: written by make row-table -->
-Figures of Figures of .ci/run (make test: signoff run signoff/ammof.toml) on a clean clone at commit 390dae1, SIGNOFF PASS.. A range is the least and greatest figure over the codes, or over the mismatch
+Figures of .ci/run (make test: signoff run signoff/ammof.toml) on a clean clone at commit 3d6068b, SIGNOFF PASS. A range is the least and greatest figure over the codes, or over the mismatch
 samples, that the row takes. An empty cell is a corner that the row does not take.
 
 Rows of the specification:
 
 | Row | About | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
-| bp_f0 | Band-pass f0 at every Q code, extracted core | 70 to 140 | kHz | 99.29 to 99.58 | 93.48 to 93.71 | 102.9 to 103.2 | schematic, extracted ammof_mocca_core |
-| bp_q_0707 | Band-pass Q at the Q = 0.707 code, within 20%, extracted core | 0.5656 to 0.8484 |  | 0.7099 | 0.7054 | 0.7152 | schematic, extracted ammof_mocca_core |
-| bp_q_1 | Band-pass Q at the Q = 1 code, within 20%, extracted core | 0.8 to 1.2 |  | 1.002 | 0.9952 | 1.009 | schematic, extracted ammof_mocca_core |
-| bp_q_3 | Band-pass Q at the Q = 3 code, within 20%, extracted core | 2.4 to 3.6 |  | 3.015 | 2.937 | 3.084 | schematic, extracted ammof_mocca_core |
-| f0_across_q | Stretch: f0 moves less than 3% across the Q codes | at most 3 | % | 0.2959 | 0.2462 | 0.2796 | schematic, extracted ammof_mocca_core |
-| idd_active | Active VDDA current at every Q code, transistors with the sequencer, READY high | at most 30 | uA | 12.45 to 13.8 |  |  | schematic, extracted ammof_mocca_core |
-| idd_active_stretch | Stretch: active VDDA current of at most 15 uA | at most 15 | uA | 12.45 to 13.8 |  |  | schematic, extracted ammof_mocca_core |
-| idd_pd | Power-down VDDA current | at most 100 | nA | 0.06717 | 0.03296 | 5.759 | schematic, extracted ammof_mocca_core |
-| out_off_pd | Largest output current, either output, while powered down | at most 10 | nA | 5.84e-05 | 4.516e-05 | 0.003318 | schematic, extracted ammof_mocca_core |
-| out_off_wake | Largest output current, either output, from power-down release until READY | at most 10 | nA | 1.236 | 1.424 | 1.332 | schematic, extracted ammof_mocca_core |
+| bp_f0 | Band-pass f0 at every Q code, extracted core | 70 to 140 | kHz | 99.45 to 99.59 | 93.59 to 93.72 | 103.2 to 103.2 | schematic, extracted ammof_mocca_core |
+| bp_q_0707 | Band-pass Q at the Q = 0.707 code, within 20%, extracted core | 0.5656 to 0.8484 |  | 0.7078 | 0.7034 | 0.7132 | schematic, extracted ammof_mocca_core |
+| bp_q_1 | Band-pass Q at the Q = 1 code, within 20%, extracted core | 0.8 to 1.2 |  | 1 | 0.9938 | 1.008 | schematic, extracted ammof_mocca_core |
+| bp_q_3 | Band-pass Q at the Q = 3 code, within 20%, extracted core | 2.4 to 3.6 |  | 3.015 | 2.936 | 3.084 | schematic, extracted ammof_mocca_core |
+| f0_across_q | Stretch: f0 moves less than 3% across the Q codes | at most 3 | % | 0.1334 | 0.1301 | 0.05401 | schematic, extracted ammof_mocca_core |
+| idd_active | Active VDDA current at every Q code, transistors with the sequencer, READY high | at most 30 | uA | 13.3 to 14.65 |  |  | schematic, extracted ammof_mocca_core |
+| idd_active_stretch | Stretch: active VDDA current of at most 15 uA | at most 15 | uA | 13.3 to 14.65 |  |  | schematic, extracted ammof_mocca_core |
+| idd_pd | Power-down VDDA current | at most 100 | nA | 0.07152 | 0.03483 | 6.021 | schematic, extracted ammof_mocca_core |
+| out_off_pd | Largest output current, either output, while powered down | at most 10 | nA | 5.839e-05 | 4.517e-05 | 0.003318 | schematic, extracted ammof_mocca_core |
+| out_off_wake | Largest output current, either output, from power-down release until READY | at most 10 | nA | 1.4 | 1.37 | 1.371 | schematic, extracted ammof_mocca_core |
 | wake | Q = 1: power-down release to a band-pass envelope within 5% of its settled value, with the sequencer | at most 50 | us | 39 | 39 | 39 | schematic, extracted ammof_mocca_core |
-| thd_bp | Band-pass THD at the Q = 3 code, 20% pilot at the measured f0 | at most 1 | % | 0.4271 | 0.3806 | 0.4861 | schematic, extracted ammof_mocca_core |
-| ringdown | Stability of the filter loop at the Q = 3 code: band-pass amplitude 60 us after the pilot stops, share of its amplitude when it stopped | at most 5 | % | 0.3455 | 0.4814 | 0.379 | schematic, extracted ammof_mocca_core |
-| lp_gain_spread | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA: 3-sigma spread within 10% (sigma/mean at most 1/30) (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02312 |  |  | schematic, extracted ammof_mocca_core |
-| func_tt | Larger relative error of the band-pass pilot gain and the low-pass gain after READY, Q = 0.707 code | at most 0.15 |  | 0.01583 |  |  | schematic, extracted ammof_mocca_core |
-| func | Larger relative error of the band-pass pilot gain and the low-pass gain after READY, Q = 0.707 code | at most 0.3 |  | 0.01583 | 0.01649 | 0.03198 | schematic, extracted ammof_mocca_core |
-| model_f0 | Model against transistors: largest band-pass f0 error over the grid of named f0 and Q codes | at most 5 | % | 0.4331 | 0.4165 | 0.6024 | model against transistors |
+| thd_bp | Band-pass THD at the Q = 3 code, 20% pilot at the measured f0 | at most 1 | % | 0.4385 | 0.3842 | 0.5129 | schematic, extracted ammof_mocca_core |
+| ringdown | Stability of the filter loop at the Q = 3 code: band-pass amplitude 60 us after the pilot stops, share of its amplitude when it stopped | at most 5 | % | 0.3448 | 0.4815 | 0.379 | schematic, extracted ammof_mocca_core |
+| lp_gain_spread | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA: 3-sigma spread within 10% (sigma/mean at most 1/30) (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02615 |  |  | schematic, extracted ammof_mocca_core |
+| func_tt | Larger relative error of the band-pass pilot gain and the low-pass gain after READY, Q = 0.707 code | at most 0.15 |  | 0.01377 |  |  | schematic, extracted ammof_mocca_core |
+| func | Larger relative error of the band-pass pilot gain and the low-pass gain after READY, Q = 0.707 code | at most 0.3 |  | 0.01377 | 0.01259 | 0.03384 | schematic, extracted ammof_mocca_core |
+| model_f0 | Model against transistors: largest band-pass f0 error over the grid of named f0 and Q codes | at most 5 | % | 0.1378 | 0.07063 | 0.2799 | model against transistors |
 | seq_bench | Self-checking sequencer bench against its reference model: failures | at most 0 |  | 0 |  |  | logic |
 | seq_reset | Icarus reset test: outputs unknown after reset | at most 0 |  | 0 |  |  | logic |
 | flow_setup | Sequencer after the stock OpenROAD flow: worst setup slack, slow and fast corners | at least 0 | ns | 797.7 |  |  | logic |
-| flow_hold | Sequencer after the stock OpenROAD flow: worst hold slack, slow and fast corners | at least 0 | ns | 0.114 |  |  | logic |
+| flow_hold | Sequencer after the stock OpenROAD flow: worst hold slack, slow and fast corners | at least 0 | ns | 0.113 |  |  | logic |
 | flow_route | Sequencer after the stock OpenROAD flow: detailed-routing violations | at most 0 |  | 0 |  |  | logic |
 
 Rows of the project:
@@ -486,15 +486,15 @@ Rows of the project:
 | Row | About | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
 | flow_recovery | Sequencer after the stock OpenROAD flow: worst recovery slack of the reset pins, slow and fast corners | at least 0 | ns | 997.7 |  |  | logic |
-| flow_removal | Sequencer after the stock OpenROAD flow: worst removal slack of the reset pins, slow and fast corners | at least 0 | ns | 0.267 |  |  | logic |
-| k_err_0707 | MO-CCCA K against n IB/2IA at the Q = 0.707 code, incremental at i_x = -200 nA | -8 to 8 | % | 0.7616 | -0.5899 | 2.659 | schematic, extracted ammof_mocca_core |
-| k_err_1 | MO-CCCA K against n IB/2IA at the Q = 1 code | -8 to 8 | % | 1.481 | -0.1545 | 3.718 | schematic, extracted ammof_mocca_core |
-| k_err_3 | MO-CCCA K against n IB/2IA at the Q = 3 code | -8 to 8 | % | 1.423 | -0.2276 | 3.706 | schematic, extracted ammof_mocca_core |
+| flow_removal | Sequencer after the stock OpenROAD flow: worst removal slack of the reset pins, slow and fast corners | at least 0 | ns | 0.279 |  |  | logic |
+| k_err_0707 | MO-CCCA K against n IB/2IA at the Q = 0.707 code, incremental at i_x = -200 nA | -8 to 8 | % | 0.7615 | -0.5899 | 2.658 | schematic, extracted ammof_mocca_core |
+| k_err_1 | MO-CCCA K against n IB/2IA at the Q = 1 code | -8 to 8 | % | 1.481 | -0.1545 | 3.717 | schematic, extracted ammof_mocca_core |
+| k_err_3 | MO-CCCA K against n IB/2IA at the Q = 3 code | -8 to 8 | % | 1.423 | -0.2277 | 3.706 | schematic, extracted ammof_mocca_core |
 | ia_margin | MO-CCCA core headroom: how far its supply can fall below the corner's before K at -200 nA moves 1 %, least over the Q codes | at least 50 | mV | 941.5 to 966.6 | 939.9 to 981.2 | 951.9 to 979.4 | schematic, extracted ammof_mocca_core |
-| ipd_pin_pd | Photodiode input pin voltage in power-down with 20 uA, inside the supply range | 0 to 3 | V | 0.7798 | 0.8465 | 0.6991 | schematic, extracted ammof_mocca_core |
+| ipd_pin_pd | Photodiode input pin voltage in power-down with 20 uA, inside the supply range | 0 to 3 | V | 1.579 | 1.732 | 1.505 | schematic, extracted ammof_mocca_core |
 | iref_pin_pd | IREF pin voltage in power-down, inside the supply range | 0 to 3 | V | 0.7196 | 0.7881 | 0.635 | schematic, extracted ammof_mocca_core |
-| gm_ratio | Gm2/Gm1, the Q budget's ratio term | 0.96 to 1.04 |  | 0.9966 | 0.9765 | 1.027 | schematic |
-| front_gain | Front mirror incremental gain between 8 and 12 uA against 1/50 | -2 to 2 | % | -0.03737 | -0.09738 | 0.03438 | schematic |
+| gm_ratio | Gm2/Gm1, the Q budget's ratio term | 0.96 to 1.04 |  | 0.9967 | 0.9766 | 1.027 | schematic |
+| front_gain | Front mirror incremental gain between 8 and 12 uA against 1/50 | -2 to 2 | % | -0.02863 | -0.089 | 0.0435 | schematic |
 | ls_delay | Level shifter rising delay | at most 200 | ns | 3.554 | 4.919 | 2.925 | schematic |
 | ls_powerup | Level shifter output while VDDA ramps with VDDD absent | at most 0.3 | V | 0.001716 | 0.002058 | 0.001387 | schematic |
 | supmon_clear | Supply monitor: VDDA level at which SUPPLY_OK rises on a VDDA ramp with VDDD up, at most VDDA's lowest 3.0 V less 0.3 V | at most 2.7 | V | 1.981 to 1.981 | 1.799 to 1.799 | 2.124 to 2.124 | schematic |
@@ -506,90 +506,104 @@ Rows of the project:
 | lag_ota1_n2 | OTA1 output to N2, lag at 100 kHz (stretch) | at most 60 | mrad | 19.6 | 18.75 | 21.21 | schematic |
 | lag_ota2_n1 | OTA2 output to N1, lag at 100 kHz (stretch) | at most 60 | mrad | 21.49 | 20.41 | 23.37 | schematic |
 | c2_100k | C2 at the 100 kHz code from an admittance run (stretch) | 9 to 11.5 | pF | 10.1 | 11.09 | 9.116 | schematic |
-| lp_offset | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples (node-1 offset budget 15 nA times 10) (stretch) (sigma of 30 samples) | at most 150 | nA | 504.1 |  |  | schematic, extracted ammof_mocca_core |
-| lp_offset_q1 | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples, Q = 1 code (stretch) (sigma of 30 samples) | at most 150 | nA | 461.1 |  |  | schematic, extracted ammof_mocca_core |
-| lp_offset_q3 | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples, Q = 3 code (stretch) (sigma of 30 samples) | at most 150 | nA | 240.9 |  |  | schematic, extracted ammof_mocca_core |
-| lp_gain_spread_q1 | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, Q = 1 code: sigma/mean over 30 samples at most 1/30 (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02283 |  |  | schematic, extracted ammof_mocca_core |
-| lp_gain_spread_q3 | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, Q = 3 code: sigma/mean over 30 samples at most 1/30 (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02556 |  |  | schematic, extracted ammof_mocca_core |
-| vcm_settle | VCM within 5 mV of final after EN rises, with the capacitor bank at its 50 kHz code and the node-1 trim at its Q = 0.707 code held in reset on it | at most 6 | us | 2.156 | 1.704 | 2.97 | schematic |
-| vcm_reset_step | VCM step when the integrator reset opens at the 50 kHz code, where only the MIM, the wire and the gates stay on VCM | at most 3 | mV | 1.312 | 0.972 | 1.886 | schematic |
-| vbnc_settle | VBNC within 2 mV of final after EN rises | at most 7 | us | 4.562 | 2.024 | 4.99 | schematic |
-| vbp_settle | VBP within 2 mV of final after EN rises | at most 7 | us | 3.532 | 2.254 | 3.96 | schematic |
-| vbpc_settle | VBPC within 2 mV of final after EN rises | at most 7 | us | 4.322 | 4.018 | 4.71 | schematic |
+| lp_offset | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples (node-1 offset budget 15 nA times 10) (stretch) (sigma of 30 samples) | at most 150 | nA | 440.5 |  |  | schematic, extracted ammof_mocca_core |
+| lp_offset_q1 | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples, Q = 1 code (stretch) (sigma of 30 samples) | at most 150 | nA | 449 |  |  | schematic, extracted ammof_mocca_core |
+| lp_offset_q3 | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples, Q = 3 code (stretch) (sigma of 30 samples) | at most 150 | nA | 259.4 |  |  | schematic, extracted ammof_mocca_core |
+| lp_offset_pedestal | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples, at most a quarter of the 3 uA pedestal, so the output stays one-quadrant down to no light (sigma of 30 samples) | at most 750 | nA | 440.5 |  |  | schematic, extracted ammof_mocca_core |
+| lp_offset_pedestal_q1 | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples, Q = 1 code, at most a quarter of the 3 uA pedestal (sigma of 30 samples) | at most 750 | nA | 449 |  |  | schematic, extracted ammof_mocca_core |
+| lp_offset_pedestal_q3 | Low-pass output offset at the pin with no photocurrent, sigma over 30 samples, Q = 3 code, at most a quarter of the 3 uA pedestal (sigma of 30 samples) | at most 750 | nA | 259.4 |  |  | schematic, extracted ammof_mocca_core |
+| lp_gain_spread_q1 | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, Q = 1 code: sigma/mean over 30 samples at most 1/30 (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02531 |  |  | schematic, extracted ammof_mocca_core |
+| lp_gain_spread_q3 | Low-pass DC gain, photodiode to output, incremental between 8 and 12 uA, Q = 3 code: sigma/mean over 30 samples at most 1/30 (sigma/mean of 30 samples) | at most 0.03333 |  | 0.02836 |  |  | schematic, extracted ammof_mocca_core |
+| vcm_settle | VCM within 5 mV of final after EN rises, with the capacitor bank at its 50 kHz code and the node-1 trim at its Q = 0.707 code held in reset on it | at most 6 | us | 2.25 | 1.658 | 3.031 | schematic |
+| vcm_reset_step | VCM step when the integrator reset opens at the 50 kHz code, where only the MIM, the wire and the gates stay on VCM | at most 3 | mV | 1.319 | 0.976 | 1.896 | schematic |
+| vbnc_settle | VBNC within 2 mV of final after EN rises | at most 7 | us | 4.561 | 2.024 | 4.981 | schematic |
+| vbp_settle | VBP within 2 mV of final after EN rises | at most 7 | us | 3.531 | 2.254 | 3.961 | schematic |
+| vbpc_settle | VBPC within 2 mV of final after EN rises | at most 7 | us | 4.321 | 4.018 | 4.701 | schematic |
 | lp_mirror_ratio | Low-pass output mirror ratio at 0.3 uA (stretch) | 9.9 to 10.1 |  | 9.996 | 9.996 | 9.995 | schematic |
-| vcm_loop | VCM buffer loop: overshoot on a 0.3 uA load step, at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 5 | mV | 0.027 | 0.516 | 0.034 | schematic |
-| loop_phase | Damping loop with its trim, phase against K Gm1 at 50 kHz, every Q code | -35 to 35 | mrad | -1.065 to 2.202 | -1.827 to 2.03 | -0.9172 to 1.929 | schematic, extracted ammof_mocca_core |
-| loop_phase_100k | Damping loop with its trim, phase against K Gm1 at 100 kHz, every Q code | -35 to 35 | mrad | -2.171 to 4.747 | -3.735 to 4.32 | -1.748 to 4.022 | schematic, extracted ammof_mocca_core |
-| loop_phase_200k | Damping loop with its trim, phase against K Gm1 at 200 kHz, every Q code | -35 to 35 | mrad | -5.008 to 10.32 | -8.181 to 9.114 | -3.842 to 9.166 | schematic, extracted ammof_mocca_core |
-| loop_mag | Damping loop with its trim, magnitude against K Gm1 at 50 kHz, every Q code | -3 to 3 | % | -0.1389 to -0.1096 | -0.1239 to -0.09777 | -0.1578 to -0.1304 | schematic, extracted ammof_mocca_core |
-| loop_mag_100k | Damping loop with its trim, magnitude against K Gm1 at 100 kHz, every Q code | -3 to 3 | % | -0.5276 to -0.4352 | -0.4685 to -0.3914 | -0.6297 to -0.5248 | schematic, extracted ammof_mocca_core |
-| loop_mag_200k | Damping loop with its trim, magnitude against K Gm1 at 200 kHz, every Q code | -3 to 3 | % | -1.994 to -1.758 | -1.794 to -1.597 | -2.497 to -2.148 | schematic, extracted ammof_mocca_core |
-| loop_peaking | Damping loop alone (core output held at VCM, OTA1 driven), largest gain over its DC value up to 3 MHz, every Q code | at most 1 | dB | 0.06137 to 0.193 | 0.05749 to 0.1859 | 0.04685 to 0.1797 | schematic, extracted ammof_mocca_core |
-| ringdown_q_0707 | Q = 0.707 code: Q of the band-pass free response after a burst at f0, from its fitted decay rate and ringing frequency, within 20% | 0.5656 to 0.8484 |  | 0.7049 | 0.7012 | 0.709 | schematic, extracted ammof_mocca_core |
-| ringdown_q_1 | Q = 1 code: Q of the band-pass free response after a burst at f0, from its fitted decay rate and ringing frequency, within 20% | 0.8 to 1.2 |  | 0.9984 | 0.9927 | 1.005 | schematic, extracted ammof_mocca_core |
-| ringdown_q_3 | Q = 3 code: Q of the band-pass free response after a burst at f0, from its fitted decay rate and ringing frequency, within 20% | 2.4 to 3.6 |  | 3.027 | 2.952 | 3.118 | schematic, extracted ammof_mocca_core |
-| bp_f0_50k | Band-pass f0 on the 50 kHz code, every Q code, 0.7 to 1.4 of nominal | 35 to 70 | kHz | 50 to 50.26 | 47.04 to 47.27 | 51.87 to 52.18 | schematic, extracted ammof_mocca_core |
-| bp_f0_200k | Band-pass f0 on the 200 kHz code, every Q code, 0.7 to 1.4 of nominal | 140 to 280 | kHz | 195.4 to 196.6 | 184.2 to 185.3 | 202 to 203.6 | schematic, extracted ammof_mocca_core |
-| bp_q_0707_50k | Band-pass Q on the 50 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.704 | 0.7028 | 0.7054 | schematic, extracted ammof_mocca_core |
-| bp_q_1_50k | Band-pass Q on the 50 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 0.9917 | 0.9914 | 0.9924 | schematic, extracted ammof_mocca_core |
+| vcm_loop | VCM buffer loop: overshoot on a 0.3 uA load step, at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 5 | mV | 0.013 | 0.164 | 0.035 | schematic |
+| loop_phase | Damping loop with its trim, phase against K Gm1 at 50 kHz, every Q code | -35 to 35 | mrad | -1.068 to 2.202 | -1.829 to 2.031 | -0.917 to 1.928 | schematic, extracted ammof_mocca_core |
+| loop_phase_100k | Damping loop with its trim, phase against K Gm1 at 100 kHz, every Q code | -35 to 35 | mrad | -2.176 to 4.748 | -3.738 to 4.322 | -1.748 to 4.021 | schematic, extracted ammof_mocca_core |
+| loop_phase_200k | Damping loop with its trim, phase against K Gm1 at 200 kHz, every Q code | -35 to 35 | mrad | -5.012 to 10.33 | -8.184 to 9.122 | -3.849 to 9.171 | schematic, extracted ammof_mocca_core |
+| loop_mag | Damping loop with its trim, magnitude against K Gm1 at 50 kHz, every Q code | -3 to 3 | % | -0.1389 to -0.1096 | -0.124 to -0.09782 | -0.1578 to -0.1305 | schematic, extracted ammof_mocca_core |
+| loop_mag_100k | Damping loop with its trim, magnitude against K Gm1 at 100 kHz, every Q code | -3 to 3 | % | -0.5277 to -0.4354 | -0.4686 to -0.3916 | -0.6299 to -0.5251 | schematic, extracted ammof_mocca_core |
+| loop_mag_200k | Damping loop with its trim, magnitude against K Gm1 at 200 kHz, every Q code | -3 to 3 | % | -1.994 to -1.759 | -1.794 to -1.597 | -2.498 to -2.149 | schematic, extracted ammof_mocca_core |
+| loop_peaking | Damping loop alone (core output held at VCM, OTA1 driven), largest gain over its DC value up to 3 MHz, every Q code | at most 1 | dB | 0.06138 to 0.1928 | 0.05753 to 0.1858 | 0.04671 to 0.1795 | schematic, extracted ammof_mocca_core |
+| ringdown_q_0707 | Q = 0.707 code: Q of the band-pass free response after a burst at f0, from its fitted decay rate and ringing frequency, within 20% | 0.5656 to 0.8484 |  | 0.7055 | 0.7015 | 0.7102 | schematic, extracted ammof_mocca_core |
+| ringdown_q_1 | Q = 1 code: Q of the band-pass free response after a burst at f0, from its fitted decay rate and ringing frequency, within 20% | 0.8 to 1.2 |  | 0.9991 | 0.993 | 1.007 | schematic, extracted ammof_mocca_core |
+| ringdown_q_3 | Q = 3 code: Q of the band-pass free response after a burst at f0, from its fitted decay rate and ringing frequency, within 20% | 2.4 to 3.6 |  | 3.027 | 2.952 | 3.119 | schematic, extracted ammof_mocca_core |
+| bp_f0_50k | Band-pass f0 on the 50 kHz code, every Q code, 0.7 to 1.4 of nominal | 35 to 70 | kHz | 50.08 to 50.27 | 47.08 to 47.27 | 52.04 to 52.19 | schematic, extracted ammof_mocca_core |
+| bp_f0_200k | Band-pass f0 on the 200 kHz code, every Q code, 0.7 to 1.4 of nominal | 140 to 280 | kHz | 195.5 to 197.5 | 184.2 to 186.1 | 202.1 to 204.7 | schematic, extracted ammof_mocca_core |
+| bp_q_0707_50k | Band-pass Q on the 50 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.7035 | 0.7024 | 0.7041 | schematic, extracted ammof_mocca_core |
+| bp_q_1_50k | Band-pass Q on the 50 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 0.9912 | 0.9912 | 0.9911 | schematic, extracted ammof_mocca_core |
 | bp_q_3_50k | Band-pass Q on the 50 kHz code, Q = 3 code, within 20% | 2.4 to 3.6 |  | 2.983 | 2.953 | 2.996 | schematic, extracted ammof_mocca_core |
-| bp_q_0707_200k | Band-pass Q on the 200 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.7271 | 0.7154 | 0.7415 | schematic, extracted ammof_mocca_core |
-| bp_q_1_200k | Band-pass Q on the 200 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 1.031 | 1.011 | 1.056 | schematic, extracted ammof_mocca_core |
-| bp_q_3_200k | Band-pass Q on the 200 kHz code, Q = 3 code, within 20% | 2.4 to 3.6 |  | 3.106 | 2.939 | 3.333 | schematic, extracted ammof_mocca_core |
-| stopband | Band-pass over the ideal biquad of its own measured f0 and Q, above 2 f0, largest excess, every code | at most 2 | dB | -0.333 to -0.004404 | -0.2863 to -0.00386 | -0.402 to -0.005281 | schematic, extracted ammof_mocca_core |
-| f0_across_q_50k | f0 spread across the Q codes on the 50 kHz code (stretch) | at most 3 | % | 0.5158 | 0.4873 | 0.605 | schematic, extracted ammof_mocca_core |
-| f0_across_q_200k | f0 spread across the Q codes on the 200 kHz code (stretch) | at most 3 | % | 0.6 | 0.6161 | 0.7571 | schematic, extracted ammof_mocca_core |
-| q_centre_0707_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.704 |  |  | schematic, extracted ammof_mocca_core |
-| q_centre_1_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 1 code | 0.95 to 1.05 |  | 0.9917 |  |  | schematic, extracted ammof_mocca_core |
+| bp_q_0707_200k | Band-pass Q on the 200 kHz code, Q = 0.707 code, within 20% | 0.5656 to 0.8484 |  | 0.7188 | 0.7078 | 0.7332 | schematic, extracted ammof_mocca_core |
+| bp_q_1_200k | Band-pass Q on the 200 kHz code, Q = 1 code, within 20% | 0.8 to 1.2 |  | 1.025 | 1.006 | 1.05 | schematic, extracted ammof_mocca_core |
+| bp_q_3_200k | Band-pass Q on the 200 kHz code, Q = 3 code, within 20% | 2.4 to 3.6 |  | 3.104 | 2.937 | 3.331 | schematic, extracted ammof_mocca_core |
+| stopband | Band-pass over the ideal biquad of its own measured f0 and Q, above 2 f0, largest excess, every code | at most 2 | dB | -0.2263 to -0.0001073 | -0.1948 to -0.0009448 | -0.2735 to 0.002357 | schematic, extracted ammof_mocca_core |
+| f0_across_q_50k | f0 spread across the Q codes on the 50 kHz code (stretch) | at most 3 | % | 0.3709 | 0.4103 | 0.3006 | schematic, extracted ammof_mocca_core |
+| f0_across_q_200k | f0 spread across the Q codes on the 200 kHz code (stretch) | at most 3 | % | 1.033 | 0.9955 | 1.256 | schematic, extracted ammof_mocca_core |
+| q_centre_0707_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7035 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_1_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 1 code | 0.95 to 1.05 |  | 0.9912 |  |  | schematic, extracted ammof_mocca_core |
 | q_centre_3_50k | Band-pass Q centred within 5 % of nominal at tt, 50 kHz code, Q = 3 code | 2.85 to 3.15 |  | 2.983 |  |  | schematic, extracted ammof_mocca_core |
-| q_centre_0707_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7099 |  |  | schematic, extracted ammof_mocca_core |
-| q_centre_1_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 1 code | 0.95 to 1.05 |  | 1.002 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_0707_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7078 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_1_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 1 code | 0.95 to 1.05 |  | 1 |  |  | schematic, extracted ammof_mocca_core |
 | q_centre_3_100k | Band-pass Q centred within 5 % of nominal at tt, 100 kHz code, Q = 3 code | 2.85 to 3.15 |  | 3.015 |  |  | schematic, extracted ammof_mocca_core |
-| q_centre_0707_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7271 |  |  | schematic, extracted ammof_mocca_core |
-| q_centre_1_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 1 code | 0.95 to 1.05 |  | 1.031 |  |  | schematic, extracted ammof_mocca_core |
-| q_centre_3_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 3 code | 2.85 to 3.15 |  | 3.106 |  |  | schematic, extracted ammof_mocca_core |
-| q_mismatch_0707 | Band-pass Q at the Q = 0.707 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.5656 to 0.8484 |  | 0.6478 to 0.7828 |  |  | schematic, extracted ammof_mocca_core |
-| q_mismatch_1 | Band-pass Q at the Q = 1 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.8 to 1.2 |  | 0.9123 to 1.099 |  |  | schematic, extracted ammof_mocca_core |
-| q_mismatch_3 | Band-pass Q at the Q = 3 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 2.4 to 3.6 |  | 2.766 to 3.268 |  |  | schematic, extracted ammof_mocca_core |
-| vcm_loop_share | VCM buffer loop: overshoot past the settled level as a share of the step, 0.3 uA load steps at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 20 | % | 0.4219 | 10.92 | 0.416 | schematic |
-| iref_trim_range | Larger relative error of the band-pass pilot gain and the low-pass gain after READY at the lowest IREF trim (0.8 uA), 20 uA with a 20% pilot, Q = 0.707 code | at most 0.3 |  |  | 0.06564 | 0.02851 | schematic, extracted ammof_mocca_core |
-| ready_margin_q3 | Q = 3 code: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.503 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
-| ready_margin_q3_50k | Q = 3 and 50 kHz codes: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 2.004 | 1.504 | 2.003 | schematic, extracted ammof_mocca_core |
+| q_centre_0707_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 0.707 code | 0.6716 to 0.7423 |  | 0.7188 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_1_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 1 code | 0.95 to 1.05 |  | 1.025 |  |  | schematic, extracted ammof_mocca_core |
+| q_centre_3_200k | Band-pass Q centred within 5 % of nominal at tt, 200 kHz code, Q = 3 code | 2.85 to 3.15 |  | 3.104 |  |  | schematic, extracted ammof_mocca_core |
+| q_mismatch_0707 | Band-pass Q at the Q = 0.707 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.5656 to 0.8484 |  | 0.6575 to 0.7768 |  |  | schematic, extracted ammof_mocca_core |
+| q_mismatch_1 | Band-pass Q at the Q = 1 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 0.8 to 1.2 |  | 0.9332 to 1.095 |  |  | schematic, extracted ammof_mocca_core |
+| q_mismatch_3 | Band-pass Q at the Q = 3 code, 100 kHz code, every one of 30 fixed-seed mismatch samples within 20% | 2.4 to 3.6 |  | 2.802 to 3.307 |  |  | schematic, extracted ammof_mocca_core |
+| vcm_loop_share | VCM buffer loop: overshoot past the settled level as a share of the step, 0.3 uA load steps at the 50 kHz code in reset and at the 200 kHz and 50 kHz codes out of reset | at most 20 | % | 0.2063 | 3.47 | 0.4286 | schematic |
+| iref_trim_range | Larger relative error of the band-pass pilot gain and the low-pass gain after READY at the lowest IREF trim (0.8 uA), 20 uA with a 20% pilot, Q = 0.707 code | at most 0.3 |  |  | 0.06288 | 0.02501 | schematic, extracted ammof_mocca_core |
+| ready_margin_q3 | Q = 3 code: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.503 | 1.504 | 2.003 | schematic, extracted ammof_mocca_core |
+| ready_margin_q3_50k | Q = 3 and 50 kHz codes: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.503 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
 | ready_margin_q1 | Q = 1 code: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
 | ready_margin_1ua | 1 uA, 200 kHz and Q = 0.707 codes: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
-| lp_turn_on | Low-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.07437 | 0.06563 | 0.0827 | schematic, extracted ammof_mocca_core |
-| bp_turn_on | Band-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.1627 | 0.09362 | 0.1827 | schematic, extracted ammof_mocca_core |
-| lp_turn_on_1ua | Low-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.4589 | 0.115 | 0.5997 | schematic, extracted ammof_mocca_core |
-| bp_turn_on_1ua | Band-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.1589 | 0.115 | 0.1959 | schematic, extracted ammof_mocca_core |
+| lp_turn_on | Low-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.0427 | 0.04272 | 0.04912 | schematic, extracted ammof_mocca_core |
+| bp_turn_on | Band-pass output within 5 % of its final value from this long after READY, 10 uA | at most 2 | us | 0.1825 | 0.1282 | 0.1885 | schematic, extracted ammof_mocca_core |
+| lp_turn_on_1ua | Low-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.05994 | 0.04907 | 0.06647 | schematic, extracted ammof_mocca_core |
+| bp_turn_on_1ua | Band-pass output within 5 % of its final value from this long after READY, 1 uA on the shortest settle | at most 2 | us | 0.1968 | 0.1112 | 0.1854 | schematic, extracted ammof_mocca_core |
 | lp_ready_glitch | Low-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 10 uA | at most 50 | nA | 0 | 0 | 0 | schematic, extracted ammof_mocca_core |
-| bp_ready_glitch | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 10 uA | at most 50 | nA | 0 | 2.907 | 0 | schematic, extracted ammof_mocca_core |
+| bp_ready_glitch | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 10 uA | at most 50 | nA | 4.465 | 0 | 2.802 | schematic, extracted ammof_mocca_core |
 | lp_ready_glitch_1ua | Low-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 1 uA | at most 50 | nA | 0 | 0 | 0 | schematic, extracted ammof_mocca_core |
-| bp_ready_glitch_1ua | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 1 uA | at most 50 | nA | 0.5841 | 0.554 | 0.6121 | schematic, extracted ammof_mocca_core |
-| out_off_wake_q3 | Largest output current, either output, from power-down release until READY, Q = 3 code | at most 10 | nA | 1.236 | 1.424 | 1.332 | schematic, extracted ammof_mocca_core |
-| out_off_wake_q3_50k | Largest output current, either output, from power-down release until READY, Q = 3 and 50 kHz codes | at most 10 | nA | 1.244 | 1.423 | 1.325 | schematic, extracted ammof_mocca_core |
-| out_off_wake_1ua | Largest output current, either output, from power-down release until READY, 1 uA on the shortest settle | at most 10 | nA | 1.246 | 1.417 | 1.33 | schematic, extracted ammof_mocca_core |
-| lp_offset_nominal | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch | -20 to 20 | nA | 12.17 | 12.06 | 5.057 | schematic, extracted ammof_mocca_core |
-| lp_offset_nominal_q1 | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch, Q = 1 code | -20 to 20 | nA | -5.53 | -2.099 | -16.51 | schematic, extracted ammof_mocca_core |
-| lp_offset_nominal_q3 | Low-pass output with no photocurrent, less its 1 uA offset, no mismatch, Q = 3 code | -20 to 20 | nA | 0.9029 | 0.3387 | -4.45 | schematic, extracted ammof_mocca_core |
+| bp_ready_glitch_1ua | Band-pass output at the READY edge: largest excursion above its final value or below zero, 20 ns average, 1 uA | at most 50 | nA | 1.047 | 0.8248 | 1.309 | schematic, extracted ammof_mocca_core |
+| out_off_wake_q3 | Largest output current, either output, from power-down release until READY, Q = 3 code | at most 10 | nA | 1.4 | 1.37 | 1.371 | schematic, extracted ammof_mocca_core |
+| out_off_wake_q3_50k | Largest output current, either output, from power-down release until READY, Q = 3 and 50 kHz codes | at most 10 | nA | 1.22 | 1.12 | 1.354 | schematic, extracted ammof_mocca_core |
+| out_off_wake_1ua | Largest output current, either output, from power-down release until READY, 1 uA on the shortest settle | at most 10 | nA | 1.348 | 1.113 | 1.353 | schematic, extracted ammof_mocca_core |
+| lp_offset_nominal | Low-pass output with no photocurrent, less its 3 uA pedestal, no mismatch | -20 to 20 | nA | 10.05 | 1.932 | 10.68 | schematic, extracted ammof_mocca_core |
+| lp_offset_nominal_q1 | Low-pass output with no photocurrent, less its 3 uA pedestal, no mismatch, Q = 1 code | -20 to 20 | nA | -6.881 | -11.43 | -10.16 | schematic, extracted ammof_mocca_core |
+| lp_offset_nominal_q3 | Low-pass output with no photocurrent, less its 3 uA pedestal, no mismatch, Q = 3 code | -20 to 20 | nA | 0.7384 | -7.752 | 3.039 | schematic, extracted ammof_mocca_core |
 | c_n1_50k | Node 1 capacitance at the 50 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 9 to 12.2 | pF | 10.54 to 11.09 | 11.53 to 12.06 | 9.546 to 10.12 | schematic, extracted ammof_mocca_core |
 | c_n1_100k | Node 1 capacitance at the 100 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 4.5 to 6.7 | pF | 5.433 to 5.989 | 5.926 to 6.462 | 4.938 to 5.516 | schematic, extracted ammof_mocca_core |
 | c_n1_200k | Node 1 capacitance at the 200 kHz code from an admittance run, every Q code, with the trim: drawn MIM within 10 % plus parasitics (stretch) | 2.25 to 3.95 | pF | 2.881 to 3.437 | 3.127 to 3.663 | 2.634 to 3.211 | schematic, extracted ammof_mocca_core |
 | c_n2_50k | Node 2 capacitance at the 50 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 18 to 22.5 | pF | 20.28 | 22.26 | 18.3 | schematic, extracted ammof_mocca_core |
 | c_n2_100k | Node 2 capacitance at the 100 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 9 to 11.5 | pF | 10.19 | 11.18 | 9.204 | schematic, extracted ammof_mocca_core |
-| c_n2_200k | Node 2 capacitance at the 200 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 4.5 to 6 | pF | 5.136 | 5.617 | 4.65 | schematic, extracted ammof_mocca_core |
-| vddd_loss_idd | VDDA current 20 us after VDDD falls from an awake macro, VDDA held, at most the power-down limit | at most 100 | nA | 36.13 | 32.74 | 47.32 | schematic, extracted ammof_mocca_core |
-| vddd_loss_out | Largest output current, either output, 20 us after VDDD falls from an awake macro | at most 10 | nA | 0.1422 | 0.1283 | 0.165 | schematic, extracted ammof_mocca_core |
-| vddd_loss_off | From the start of VDDD's fall until the VDDA current stays below a tenth of its awake value and both outputs below 10 nA | at most 10 | us | 4.298 | 4.006 | 4.641 | schematic, extracted ammof_mocca_core |
+| c_n2_200k | Node 2 capacitance at the 200 kHz code from an admittance run, every Q code: drawn MIM within 10 % plus parasitics (stretch) | 4.5 to 6 | pF | 5.136 | 5.617 to 5.617 | 4.65 | schematic, extracted ammof_mocca_core |
+| vddd_loss_idd | VDDA current 20 us after VDDD falls from an awake macro, VDDA held, at most the power-down limit | at most 100 | nA | 37.9 | 34.36 | 49.57 | schematic, extracted ammof_mocca_core |
+| vddd_loss_out | Largest output current, either output, 20 us after VDDD falls from an awake macro | at most 10 | nA | 0.1423 | 0.1284 | 0.1651 | schematic, extracted ammof_mocca_core |
+| vddd_loss_off | From the start of VDDD's fall until the VDDA current stays below 1 uA (under a tenth of its awake value) and both outputs below 10 nA | at most 10 | us | 4.774 | 4.468 | 5.146 | schematic, extracted ammof_mocca_core |
 | vddd_dip_ready_fall | VDDD dip of 20 us with PD low: READY low this long after the supply starts to fall | at most 2 | us | 0.5002 | 0.5002 | 0.5002 | schematic, extracted ammof_mocca_core |
-| vddd_dip_out_absent | VDDD dip of 20 us with PD low: largest output current, either output, from 10 us after the loss until the supply is back | at most 10 | nA | 0.3485 | 0.3095 | 0.4112 | schematic, extracted ammof_mocca_core |
-| vddd_dip_out_off | VDDD dip of 20 us with PD low: largest output current, either output, from the supply's return until the new READY | at most 10 | nA | 1.013 | 0.9268 | 1.138 | schematic, extracted ammof_mocca_core |
+| vddd_dip_out_absent | VDDD dip of 20 us with PD low: largest output current, either output, from 10 us after the loss until the supply is back | at most 10 | nA | 0.3486 | 0.3096 | 0.4117 | schematic, extracted ammof_mocca_core |
+| vddd_dip_out_off | VDDD dip of 20 us with PD low: largest output current, either output, from the supply's return until the new READY | at most 10 | nA | 1.02 | 0.9264 | 1.149 | schematic, extracted ammof_mocca_core |
 | vddd_dip_rewake | VDDD dip of 20 us with PD low: supply's return to the new READY, at least BIAS and SETTLE of the new code (a wake-up from its start) and at most the wake limit | 22 to 50 | us | 28.5 | 28.5 | 27.5 | schematic, extracted ammof_mocca_core |
 | vddd_dip_settled | VDDD dip of 20 us with PD low: band-pass envelope within 5 % one pilot period and 2 us after the new READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
 | vddd_dip_new_code | VDDD dip of 20 us with PD low: IA_HI after the new READY, low because the Q = 0.707 code set during the loss was sampled afresh | -0.1 to 0.3 | V | 6.721e-08 | 3.938e-09 | 2.706e-06 | schematic, extracted ammof_mocca_core |
 | vdda_drop_ready_fall | VDDA drop of 20 us with VDDD up: READY low this long after the supply starts to fall | at most 2 | us | 0.8262 | 0.8815 | 0.7811 | schematic, extracted ammof_mocca_core |
-| vdda_drop_out_absent | VDDA drop of 20 us with VDDD up: largest output current, either output, from 10 us after the loss until the supply is back | at most 10 | nA | 0.2732 | 0.3189 | 0.4008 | schematic, extracted ammof_mocca_core |
-| vdda_drop_out_off | VDDA drop of 20 us with VDDD up: largest output current, either output, from the supply's return until the new READY | at most 10 | nA | 1.246 | 1.245 | 1.189 | schematic, extracted ammof_mocca_core |
+| vdda_drop_out_absent | VDDA drop of 20 us with VDDD up: largest output current, either output, from 10 us after the loss until the supply is back | at most 10 | nA | 0.3014 | 0.4359 | 0.3975 | schematic, extracted ammof_mocca_core |
+| vdda_drop_out_off | VDDA drop of 20 us with VDDD up: largest output current, either output, from the supply's return until the new READY | at most 10 | nA | 1.267 | 1.236 | 1.2 | schematic, extracted ammof_mocca_core |
 | vdda_drop_rewake | VDDA drop of 20 us with VDDD up: supply's return to the new READY, at least BIAS and SETTLE of the new code (a wake-up from its start) and at most the wake limit | 22 to 50 | us | 28.5 | 28.5 | 28.5 | schematic, extracted ammof_mocca_core |
 | vdda_drop_settled | VDDA drop of 20 us with VDDD up: band-pass envelope within 5 % one pilot period and 2 us after the new READY, margin left | at least 0 | us | 1.504 | 1.504 | 1.503 | schematic, extracted ammof_mocca_core |
 | vdda_drop_new_code | VDDA drop of 20 us with VDDD up: IA_HI after the new READY, low because the Q = 0.707 code set during the loss was sampled afresh | -0.1 to 0.3 | V | 6.721e-08 | 3.938e-09 | 2.706e-06 | schematic, extracted ammof_mocca_core |
+| front_loop_peak | Front input loop: peak of the current gain to X over its 1 kHz value, 1, 10 and 20 uA, on 5 and 10 pF photodiodes | at most 1 | dB | 0.03756 to 0.2088 | 0.02467 to 0.3128 | 0.06914 to 0.418 | schematic |
+| pilot_1u_50 | Band-pass gain at 1 uA over its value at 10 uA, at the f0 found at 10 uA, 10 pF photodiode, Q = 3 and 50 kHz codes | 0.9 to 1.1 |  | 1.016 | 1.01 | 1.028 | schematic, extracted ammof_mocca_core |
+| pilot_1u_100 | Band-pass gain at 1 uA over its value at 10 uA, at the f0 found at 10 uA, 10 pF photodiode, Q = 3 and 100 kHz codes | 0.9 to 1.1 |  | 1.015 | 1.008 | 1.033 | schematic, extracted ammof_mocca_core |
+| pilot_1u_200 | Band-pass gain at 1 uA over its value at 10 uA, at the f0 found at 10 uA, 10 pF photodiode, Q = 3 and 200 kHz codes | 0.9 to 1.1 |  | 0.9926 | 0.9936 | 0.9911 | schematic, extracted ammof_mocca_core |
+| noise_in_q3 | Band-pass output noise density at f0 referred to IPD (density at the IBP pin over the IPD-to-IBP gain at f0), 1 uA, Q = 3 code (stretch) | at most 0.25 | nA/sqrt(Hz) | 0.2807 | 0.3335 | 0.2643 | schematic, extracted ammof_mocca_core |
+| noise_snr_0707 | SNR of a 5 % pilot at f0 (50 nA at 1 uA) at the band-pass pin, against the output noise integrated between the -3 dB edges, Q = 0.707 code (stretch) | printed | dB | 2.08 | 1.139 | 2.338 | schematic, extracted ammof_mocca_core |
+| noise_snr_1 | SNR of a 5 % pilot at f0 (50 nA at 1 uA) at the band-pass pin, against the output noise integrated between the -3 dB edges, Q = 1 code (stretch) | printed | dB | 0.9104 | -0.02726 | 1.187 | schematic, extracted ammof_mocca_core |
+| noise_snr_3 | SNR of a 5 % pilot at f0 (50 nA at 1 uA) at the band-pass pin, against the output noise integrated between the -3 dB edges, Q = 3 code (stretch) | printed | dB | -2.143 | -3.488 | -1.647 | schematic, extracted ammof_mocca_core |
+| ready_margin_offset_q1 | 1 uA and a 3-sigma offset at X (196 nA) in each sign, Q = 1 code: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.503 to 1.503 | 1.504 to 1.504 | 1.503 to 1.503 | schematic, extracted ammof_mocca_core |
+| ready_margin_offset_q3 | 1 uA and a 3-sigma offset at X (306 nA) in each sign, Q = 3 code: band-pass envelope within 5 % one pilot period and 2 us after READY, margin left | at least 0 | us | 1.503 to 1.503 | 1.504 to 1.504 | 1.504 to 1.504 | schematic, extracted ammof_mocca_core |
+| wake_offset_q1 | 1 uA and a 3-sigma offset at X in each sign, Q = 1 code: PD release to the band-pass envelope within 5 % (stretch) | at most 40 | us | 39 to 39 | 39 to 39 | 39 to 39 | schematic, extracted ammof_mocca_core |
 <!-- end of row table -->
