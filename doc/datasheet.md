@@ -15,7 +15,7 @@ transistors. The runs are:
 | Run | Command | Commit | Corners |
 |---|---|---|---|
 | CI run | `.ci/run` (`make test`, `signoff run` on every configuration) on a clean clone | 3d6068b | tt, slow, fast |
-| codes run | `make codes` | @CODES@ | tt, slow, fast |
+| codes run | `make codes` | df8e64f | tt, slow, fast |
 | pilot run | `make pilot-sweep` | f9d21cb | tt, slow, fast |
 | curves run | `make curves` | f9d21cb | tt |
 | trim run | `make trim-samples` | 908ccc0 | slow, fast, 30 samples each |
@@ -74,24 +74,24 @@ power-down cycle, and READY is low across every gain change.
 
 The gain is incremental between 8 and 12 uA and the setpoint is ILP at IPD = 10 uA, both from the transfer
 bench of the codes run (analog top at the 100 kHz code). The offset is ILP with no photocurrent less its
-1 uA, without mismatch, from the lpgain bench of the CI run (rows lp_offset_nominal, lp_offset_nominal_q1 and
-lp_offset_nominal_q3, each within 20 nA).
+3 uA pedestal, without mismatch, from the lpgain bench of the CI run (rows lp_offset_nominal,
+lp_offset_nominal_q1 and lp_offset_nominal_q3, each within 20 nA); the transfer bench gives the same to
+0.1 nA.
 
 | Q code | Figure | tt | slow | fast |
 |---|---|---|---|---|
-| 00 (0.707) | gain | 0.2007 | 0.1981 | 0.2044 |
-| 00 (0.707) | ILP at 10 uA | 3.018 uA | 2.990 uA | 3.049 uA |
-| 00 (0.707) | offset less 1 uA | +12.2 nA | +12.1 nA | +5.1 nA |
-| 01 (1) | gain | 0.1429 | 0.1407 | 0.1460 |
-| 01 (1) | ILP at 10 uA | 2.417 uA | 2.397 uA | 2.437 uA |
-| 01 (1) | offset less 1 uA | -5.5 nA | -2.1 nA | -16.5 nA |
-| 10, 11 (3) | gain | 0.0477 | 0.0470 | 0.0488 |
-| 10, 11 (3) | ILP at 10 uA | 1.476 uA | 1.467 uA | 1.481 uA |
-| 10, 11 (3) | offset less 1 uA | +0.9 nA | +0.3 nA | -4.5 nA |
+| 00 (0.707) | gain | 0.2005 | 0.1979 | 0.2042 |
+| 00 (0.707) | ILP at 10 uA | 5.028 uA | 4.992 uA | 5.067 uA |
+| 00 (0.707) | offset less 3 uA | +10.1 nA | +1.9 nA | +10.7 nA |
+| 01 (1) | gain | 0.1428 | 0.1405 | 0.1459 |
+| 01 (1) | ILP at 10 uA | 4.424 uA | 4.396 uA | 4.452 uA |
+| 01 (1) | offset less 3 uA | -6.9 nA | -11.4 nA | -10.2 nA |
+| 10, 11 (3) | gain | 0.0477 | 0.0469 | 0.0487 |
+| 10, 11 (3) | ILP at 10 uA | 3.478 uA | 3.462 uA | 3.491 uA |
+| 10, 11 (3) | offset less 3 uA | +0.7 nA | -7.8 nA | +3.0 nA |
 
-The gain lies within 3.5 % of K/5 on every Q code and corner. The setpoint follows as 1 uA plus the gain
-times IPD. The ILP figures of the codes run predate the IB change, which adds 15, 11 and 4 nA to them at the
-three Q codes.
+The gain lies within 3.5 % of K/5 on every Q code and corner. The setpoint follows as 3 uA plus the gain
+times IPD.
 
 ## Wake-up sequence
 
@@ -235,14 +235,16 @@ on the Q code alone. The specification's active-current row is held at tt only.
 
 | Q code | tt | slow | fast |
 |---|---|---|---|
-| 00 (0.707) | 12.77 to 12.78 uA | 12.70 to 12.71 uA | 12.90 to 12.91 uA |
-| 01 (1) | 13.78 to 13.81 uA | 13.71 to 13.74 uA | 13.90 to 13.92 uA |
-| 10, 11 (3) | 12.43 to 12.46 uA | 12.36 to 12.39 uA | 12.55 to 12.57 uA |
+| 00 (0.707) | 13.62 to 13.64 uA | 13.44 to 13.46 uA | 14.02 to 14.04 uA |
+| 01 (1) | 14.63 to 14.67 uA | 14.45 to 14.49 uA | 15.01 to 15.05 uA |
+| 10, 11 (3) | 13.28 to 13.29 uA | 13.10 to 13.12 uA | 13.66 to 13.68 uA |
 
 Each range is over the three f0 codes. The Q = 1 code draws most. It is the only code with IA high and the
-full output mirror ratio. Every code meets the specification's 30 uA and the stretch goal of 15 uA.
+full output mirror ratio. Every code meets the specification's 30 uA, and at tt the stretch goal of 15 uA; at
+fast the Q = 1 code draws up to 15.05 uA. Against the first supply monitor's design the regulated front adds
+0.52 uA, the two further pedestal units 0.2 uA and the quieter VCM string about 0.1 uA.
 
-In power-down VDDA draws 0.07 nA (tt), 0.03 nA (slow) and 5.8 nA (fast) with 20 uA and a pilot on IPD (pdown
+In power-down VDDA draws 0.07 nA (tt), 0.03 nA (slow) and 6.0 nA (fast) with 20 uA and a pilot on IPD (pdown
 bench of the CI run). On wake the VCM buffer draws 75 to 165 uA for about 1 to 2 us while it charges the
 integrator nodes (bias bench, schematic, Ammof design failures, section "VCM wake tail at the slow corners").
 
@@ -316,7 +318,7 @@ core):
 The outputs against the average photodiode current, from the transfer bench of the curves run at tt, 100 kHz
 code (schematic with the extracted core). The band-pass amplitude is the small-signal gain at the f0 found at
 10 uA times a 20 % pilot, and a 10 % pilot gives half. At 1 uA the pilot run finds the gain of a transient
-20 % pilot within 0.2 % of the small-signal gain.
+20 % pilot within 0.1 % of the small-signal gain.
 
 ![Outputs against the photodiode current](transfer.png)
 
