@@ -110,9 +110,10 @@ SETTLE comes from a table of the codes in the sequencer. Each entry lets the ban
 The Q = 3 entries and the 50 kHz, Q = 1 entry are longer, because at 1 uA a 3-sigma mismatch offset at X
 steps the integrators by about ten times the photocurrent's share when they are released (see READY with a
 mismatch offset below). A code taken late in BIAS holds the integrators in reset until SETTLE, so every code
-gets its whole SETTLE from reset. READY rises
-8 + SETTLE + 3.5 clocks after PD falls when PD falls half a clock before a clock edge, and up to half a clock
-earlier or later otherwise. The simulated times are from the supply_codes bench of the codes run (whole macro
+gets its whole SETTLE from reset.
+
+READY rises 8 + SETTLE + 3.5 clocks after PD falls when PD falls half a clock before a clock edge, and up to
+half a clock earlier or later otherwise. The simulated times are from the supply_codes bench of the codes run (whole macro
 with the sequencer, PD falling half a clock before an edge, READY crossing 0.5 V).
 
 | F0 code | Q = 0.707 | Q = 1 | Q = 3 |
@@ -138,14 +139,14 @@ The wake_offset bench (whole macro with the sequencer, 1 uA with a 20 % pilot, a
 sign) holds the Q = 1 and Q = 3 codes of the 100 kHz code in CI: the envelope is within 5 % one pilot period
 and 2 us after READY with 1.50 us to spare at tt, slow and fast, and the wake at Q = 1 takes 39 us. The record
 READY with a 3-sigma offset at 1 uA (settle run, at a 10 ns step) holds the other codes: every Q code of the
-50 kHz code, the Q = 0.707 code of the 100 kHz code, and the Q = 0.707 and Q = 3 codes of the 200 kHz code. The margin is 1.50 to 2.00 us in
-every case, with READY 39.5, 49.5 and 123.5 us after PD falls on the 50 kHz code, 25.5 us on the 100 kHz,
-Q = 0.707 code and 20.5 and 39.5 us on the 200 kHz, Q = 0.707 and Q = 3 codes. The 200 kHz, Q = 1 entry was
+50 kHz code, the Q = 0.707 code of the 100 kHz code, and the Q = 0.707 and Q = 3 codes of the 200 kHz code.
+The margin is 1.50 to 2.00 us in every case, with READY 39.5, 49.5 and 123.5 us after PD falls on the 50 kHz
+code, 25.5 us on the 100 kHz, Q = 0.707 code and 20.5 and 39.5 us on the 200 kHz, Q = 0.707 and Q = 3 codes. The 200 kHz, Q = 1 entry was
 run once at slow (11 clocks, margin 1.50 us with the offset in either sign, before the deck took gear
 integration) and is not in the record.
 
 With these offsets the LP pin stays inside its one-quadrant range at 1 uA: at the Q = 1 code it reads 1.74 and
-4.55 uA for the two signs, against 3.14 uA on the nominal part (wake_offset runs of the CI run at tt, mean
+4.55 uA for the two signs, against 3.14 uA from the pedestal and the nominal gain (wake_offset runs of the CI run at tt, mean
 of the last samples).
 
 ## Supply sequencing
