@@ -36,7 +36,9 @@ datasheet's row table (doc/datasheet.md, made by `make row-table` from the same 
 specification and of the project at every corner, with its source.
 
 That run ended in SIGNOFF PASS for the macro and for the MO-CCCA core, in 17.6 minutes on 8 cores (with one
-record's run at low priority beside it); the spec check took 921 s. Three printed goals are missed and
+record's run at low priority beside it); the spec check took 921 s. A later run on a clean clone at 90178ef,
+which changed only records and documents, passed in the same way in 19.3 minutes with the machine otherwise
+idle (spec check 1015 s), so CI sits close to its 20-minute aim. Three printed goals are missed and
 stand in signoff/pending: the LP offset sigma (440, 449 and 259 nA against 150 nA), the band-pass noise
 density at 1 uA and Q = 3 (0.26 to 0.33 nA/sqrt(Hz) against 0.25), and the supply monitor's 15 nA from VDDA
 while awake, where the plan asks for a detector with no static current. signoff/pending also holds one item of
