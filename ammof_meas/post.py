@@ -86,17 +86,12 @@ def ringdown(folder):
     return figures
 
 
-def wake(folder, outputs=("lp", "bp")):
+def wake(folder):
     data = read(Path(folder) / "wake.txt")
     time = column(data, "time")
     vddd = logged(folder, "vddd_v")
     ready = ready_time(time, column(data, "v(ready)"), vddd / 2)
-    return wake_figures(data, logged(folder, "pilot_hz"), logged(folder, "release_s"), ready, outputs)
-
-
-def wake_offset(folder):
-    """Wake-up with an offset at X. Its low-pass pin can be cut off, so only the band-pass pin is read."""
-    return wake(folder, ("bp",))
+    return wake_figures(data, logged(folder, "pilot_hz"), logged(folder, "release_s"), ready)
 
 
 def rewake(folder):
@@ -133,7 +128,7 @@ def rewake(folder):
             + wake_figures(data, logged(folder, "pilot_hz"), release, new_ready))
 
 
-def wake_figures(data, pilot, release, ready, outputs=("lp", "bp")):
+def wake_figures(data, pilot, release, ready):
     time = column(data, "time")
     bp = column(data, "i(vibp)")
     lp = column(data, "i(vilp)")
@@ -170,8 +165,6 @@ def wake_figures(data, pilot, release, ready, outputs=("lp", "bp")):
         raise MeasurementError("fewer than four pilot periods after READY")
     start = time[-1] - periods / pilot
     for name, output in (("lp", lp), ("bp", bp)):
-        if name not in outputs:
-            continue
         final = signals.settled_waveform(time, output, pilot, start, periods)
         figures.append((f"{name}_on_us", signals.turn_on_time(time, output, final, ready) * 1e6))
         figures.append((f"{name}_glitch_na", signals.glitch(time, output, final, ready, GLITCH_WINDOW_S) * 1e9))
@@ -319,8 +312,7 @@ def pilot(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "wake_offset": wake_offset,
-           "rewake": rewake, "func": func, "steady": steady, "transfer": transfer, "pilot": pilot,
+BENCHES = {"ac": ac, "acq": acq, "thd": thd, "ringdown": ringdown, "wake": wake, "rewake": rewake, "func": func, "steady": steady, "transfer": transfer, "pilot": pilot,
            "pilot_ipd": pilot_ipd}
 
 

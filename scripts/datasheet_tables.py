@@ -215,7 +215,7 @@ def settle_table(runs, cases, corners, command):
                 folder = found.get((corner, float(f0), float(quality), sign))
                 if folder is None:
                     raise SystemExit(f"settle: no run at {corner}, {f0} kHz, Q = {quality}, sign {sign:+g}")
-                figures.append(figures_of(post.wake_offset, {corner: folder})[corner])
+                figures.append(figures_of(post.wake, {corner: folder})[corner])
             margin = min(named["ready_margin_us"] for named in figures)
             cells.append(f"{figures[0]['t_ready_us']:.1f} us, {margin:.2f} us")
         out.append(f"| {f0} kHz | {quality} | " + " | ".join(cells) + " |")

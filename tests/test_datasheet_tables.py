@@ -89,7 +89,7 @@ def test_settle_table_takes_the_worse_sign(tmp_path, monkeypatch, margins):
     by_sign = dict(zip(("-1.0", "1.0"), margins))
     for sign in by_sign:
         (tmp_path / f"slow_f0_khz_50.0_max_step_10n_q_nominal_3.0_sign_{sign}").mkdir()
-    monkeypatch.setattr(datasheet_tables.post, "wake_offset", lambda folder: [
+    monkeypatch.setattr(datasheet_tables.post, "wake", lambda folder: [
         ("t_ready_us", 123.5), ("ready_margin_us", by_sign[Path(folder).name.rsplit("_", 1)[1]])])
     table = datasheet_tables.settle_table([tmp_path], [("50", "3")], ["slow"], "make settle-offset")
     assert "| 50 kHz | 3 | 123.5 us, -2.00 us |" in table
@@ -98,7 +98,7 @@ def test_settle_table_takes_the_worse_sign(tmp_path, monkeypatch, margins):
 def test_settle_table_with_a_sign_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet_tables, "commit", lambda: "abc1234")
     (tmp_path / "slow_f0_khz_50.0_q_nominal_3.0_sign_1.0").mkdir()
-    monkeypatch.setattr(datasheet_tables.post, "wake_offset", lambda folder: [("t_ready_us", 1.0),
+    monkeypatch.setattr(datasheet_tables.post, "wake", lambda folder: [("t_ready_us", 1.0),
                                                                               ("ready_margin_us", 1.0)])
     with pytest.raises(SystemExit):
         datasheet_tables.settle_table([tmp_path], [("50", "3")], ["slow"], "make settle-offset")

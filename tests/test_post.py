@@ -274,41 +274,14 @@ def test_wake_without_release_time_fails(tmp_path):
         post.wake(tmp_path)
 
 
-
-def test_wake_offset_reads_the_band_pass_alone(tmp_path):
-    write_wake(tmp_path, bp_bump=80e-9, bp_leak=3e-9)
-    data = wrdata.read(tmp_path / "wake.txt")
-    write_columns(tmp_path, data["time"], data["i(vibp)"], np.zeros_like(data["time"]), data["v(ready)"],
-                  data["v(xdut.xanalog.n1)"], data["v(xdut.xanalog.vcm)"])
-    with pytest.raises(MeasurementError):
-        post.wake(tmp_path)
-    named = dict(post.wake_offset(tmp_path))
-    assert "lp_on_us" not in named and "lp_glitch_na" not in named
-    assert named["t_ready_us"] == pytest.approx(31.5, abs=0.03)
-    assert named["ready_margin_us"] == pytest.approx(named["t_ready_us"] + 12 - named["t_wake_us"])
-    assert 0 < named["ready_margin_us"] <= 2
-    assert named["bp_glitch_na"] == pytest.approx(80, rel=0.1)
-
-
-def test_wake_offset_late_envelope_gives_negative_margin(tmp_path):
-    write_wake(tmp_path)
-    data = wrdata.read(tmp_path / "wake.txt")
-    time = data["time"]
-    ringing = 1 + np.exp(-np.clip(time - 36.5e-6, 0, None) / 5e-6)
-    bp = 2e-6 + (data["i(vibp)"] - 2e-6) * np.where(time > 36.6e-6, ringing, 1.0)
-    write_columns(tmp_path, time, bp, np.zeros_like(time), data["v(ready)"], data["v(xdut.xanalog.n1)"],
-                  data["v(xdut.xanalog.vcm)"])
-    assert dict(post.wake_offset(tmp_path))["ready_margin_us"] < -5
-
-
-def test_wake_offset_without_band_pass_tone_fails(tmp_path):
+def test_wake_without_band_pass_tone_fails(tmp_path):
     write_wake(tmp_path)
     data = wrdata.read(tmp_path / "wake.txt")
     bp = np.where(data["v(ready)"] > 0.6, 2e-6, 0.0)
     write_columns(tmp_path, data["time"], bp, data["i(vilp)"], data["v(ready)"], data["v(xdut.xanalog.n1)"],
                   data["v(xdut.xanalog.vcm)"])
     with pytest.raises(MeasurementError):
-        post.wake_offset(tmp_path)
+        post.wake(tmp_path)
 
 
 def window_settle_us(tau_us, reset_us=8, period_us=10):
